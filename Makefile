@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile              Build, test and sign off the Vetleap filter
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+SIGNOFF ?= signoff
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS    = aaf_ota aaf_bank aaf_bias
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+BENCHES  = ac noise offset power thd tran stab startup
+
+.PHONY: all netlists values test typical signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+# ---------------------------------------------------------------- leaf netlists
+# xschem returns non-zero on an open pin, and an empty netlist is a failure
+# too, so both are checked.
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends lines and leaves
+# parameters off them, so a leaf with parameters writes its own pair and the
+# commented one is dropped. Otherwise the commented pair is restored.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "error: empty netlist $@"; exit 1; }
+	@if grep -qi '^\.subckt $* ' $@; then sed -i '/^\*\*\.subckt /d; /^\*\*\.ends/d' $@; \
+	 else sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@; fi
+	@grep -qi '^\.subckt $* ' $@ || { echo "error: no subcircuit $* in $@"; exit 1; }
+
+# ---------------------------------------------------------------- derivation
+values:
+	$(PYTHON) design/leapfrog.py --check
+
+# ---------------------------------------------------------------- tests
+test: values
+	$(PYTHON) -m pytest -q tests
+
+# ---------------------------------------------------------------- typical benches
+# One bench at a time at tt, then the results table of all of them.
+typical: netlists values
+	@for bench in $(BENCHES); do \
+	    echo "== $$bench"; \
+	    $(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt || exit 1; \
+	done
+
+# ---------------------------------------------------------------- sign-off
+signoff: netlists values
+	$(SIGNOFF) run signoff/aaf.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py           Figures from the filter benches' data files
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUES_PATH = ROOT / "design" / "aaf_values.json"
+
+RANGE_NAMES = ("10k", "40k")
+DROP_DB = 3.0
+STOP_FROM_EDGE = 3.0
+SWEEP_END_HZ = 1e6
+STOP_TONE_MULTIPLE = 5.0
+HARMONICS = 10
+MIN_SWEEP_POINTS = 20
+RELATIVE_SLACK = 1e-6
+MIN_SOURCE_TONE = 1e-4
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+
+def read_wrdata(path, scale, columns):
+    """Read an ngspice wrdata file with a header line; return scale and data columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing data file")
+
+    header = None
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if header is None:
+                header = fields
+                if _is_number(fields[0]):
+                    raise MeasureError(f"{path}:{number}: header line of column names expected")
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+
+    if header is None:
+        raise MeasureError(f"{path}: empty file")
+    if header[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, expected {scale!r}")
+    if len(header) < columns + 1:
+        raise MeasureError(f"{path}: {columns} data columns needed, found {len(header) - 1}")
+
+    data = np.array(rows, dtype=float).reshape(len(rows), len(header))
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    if len(rows) < 2 or np.any(np.diff(data[:, 0]) < 0.0):
+        raise MeasureError(f"{path}: {scale} must rise over two or more points")
+
+    # ngspice can repeat a time point at a breakpoint, so the later copy is kept.
+    repeated = np.diff(data[:, 0]) == 0.0
+    if np.any(repeated):
+        if scale != "time":
+            raise MeasureError(f"{path}: repeated {scale} point")
+        data = data[np.append(~repeated, True)]
+    return data[:, 0], [data[:, index + 1] for index in range(columns)]
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def load_design(path=VALUES_PATH):
+    try:
+        values = json.loads(Path(path).read_text())
+        ratio = float(values["nominal_ratio"])
+        edges = {name: float(values["ranges"][name]["fp_hz"]) for name in RANGE_NAMES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: cannot read the nominal ratio and edges ({error})") from None
+    return ratio, edges
+
+
+def data_dir():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+# ----------------------------------------------------------------------------
+# AC response
+# ----------------------------------------------------------------------------
+
+
+def _interp_log(frequency, gain, target):
+    return float(np.interp(math.log10(target), np.log10(frequency), gain))
+
+
+def ac_figures(frequency, gain_db, ratio, sweep_end=SWEEP_END_HZ):
+    """Reference, f-3dB, edge, ripple and stopband attenuation of one range."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if len(frequency) < MIN_SWEEP_POINTS:
+        raise MeasureError(f"AC sweep has {len(frequency)} points, {MIN_SWEEP_POINTS} needed")
+    if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
+        raise MeasureError("AC sweep frequencies must be positive and rising")
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasureError("AC gain holds NaN or infinite values")
+    if frequency[-1] < sweep_end * (1 - RELATIVE_SLACK):
+        raise MeasureError(f"AC sweep ends at {frequency[-1]:g} Hz, before {sweep_end:g} Hz")
+
+    reference = float(gain_db[0])
+
+    # f-3dB, first crossing
+    below = np.nonzero(gain_db <= reference - DROP_DB)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("AC gain never falls 3 dB below its low-frequency value")
+    upper = below[0]
+    span = np.log10(frequency[upper - 1:upper + 1])
+    level = gain_db[upper - 1:upper + 1]
+    fraction = (reference - DROP_DB - level[0]) / (level[1] - level[0])
+    f3db = 10.0 ** (span[0] + fraction * (span[1] - span[0]))
+    edge = f3db / ratio
+
+    # Ripple up to the edge
+    inside = gain_db[frequency <= edge]
+    passband = np.append(inside, _interp_log(frequency, gain_db, edge))
+    ripple = float(np.max(passband) - np.min(passband))
+
+    # Stopband from three edges
+    start = STOP_FROM_EDGE * edge
+    if start >= sweep_end:
+        raise MeasureError(f"stopband start {start:g} Hz lies beyond {sweep_end:g} Hz")
+    window = (frequency >= start) & (frequency <= sweep_end)
+    stopband = np.concatenate((gain_db[window], [_interp_log(frequency, gain_db, start),
+                                                  _interp_log(frequency, gain_db, sweep_end)]))
+    attenuation = reference - float(np.max(stopband))
+
+    return {
+        "reference_db": reference,
+        "f3db_hz": float(f3db),
+        "edge_hz": float(edge),
+        "ripple_db": ripple,
+        "atten_db": attenuation,
+    }
+
+
+def ac_report(sweeps, ratio, edges):
+    """Figures of both ranges; sweeps maps range name to (frequency, gain_db)."""
+    report = {}
+    measured = {}
+    for name in RANGE_NAMES:
+        frequency, gain = sweeps[name]
+        figures = ac_figures(frequency, gain, ratio)
+        measured[name] = figures
+        nominal = edges[name] * ratio
+        report[f"ripple_{name}_db"] = figures["ripple_db"]
+        report[f"atten_{name}_db"] = figures["atten_db"]
+        report[f"f3db_{name}_hz"] = figures["f3db_hz"]
+        report[f"f3db_{name}_err_pct"] = 100.0 * (figures["f3db_hz"] / nominal - 1.0)
+    report["f3db_ratio"] = measured["40k"]["f3db_hz"] / measured["10k"]["f3db_hz"]
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Tone fits
+# ----------------------------------------------------------------------------
+
+
+def last_periods(time, values, f0, periods, highest):
+    """Uniform resampling of the last whole periods of f0, end point left out."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if periods < 1:
+        raise MeasureError("at least one period is needed")
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("waveform needs matching time and value arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0.0):
+        raise MeasureError("waveform time must rise strictly")
+
+    length = periods / f0
+    start = time[-1] - length
+    if start < time[0] - RELATIVE_SLACK * length:
+        raise MeasureError(f"waveform spans {time[-1] - time[0]:g} s, "
+                           f"{periods} periods of {f0:g} Hz need {length:g} s")
+
+    # Four samples in every period of the highest tone, raw and resampled
+    needed = math.ceil(4.0 * highest * length)
+    found = np.count_nonzero(time >= start - RELATIVE_SLACK * length) - 1
+    if found < needed:
+        raise MeasureError(f"{found} samples in {periods} periods of {f0:g} Hz, "
+                           f"{needed} needed for {highest:g} Hz")
+    grid = np.linspace(start, time[-1], max(found, needed), endpoint=False)
+    return grid, np.interp(grid, time, values)
+
+
+def tone_amplitudes(time, values, frequencies, f0, periods):
+    """Least-squares amplitudes of sines at the given frequencies, with a DC term."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    grid, samples = last_periods(time, values, f0, periods, float(np.max(frequencies)))
+    phase = 2.0 * np.pi * np.outer(grid - grid[0], frequencies)
+    basis = np.hstack((np.cos(phase), np.sin(phase), np.ones((len(grid), 1))))
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    count = len(frequencies)
+    return np.hypot(solution[:count], solution[count:2 * count])
+
+
+def thd_db(time, values, f0, periods, harmonics=HARMONICS):
+    """THD of harmonics 2 to `harmonics` against the fundamental."""
+    amplitudes = tone_amplitudes(time, values, f0 * np.arange(1, harmonics + 1), f0, periods)
+    if amplitudes[0] <= 0.0 or not np.isfinite(amplitudes[0]):
+        raise MeasureError("no fundamental in the waveform")
+    distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    if distortion == 0.0:
+        return -math.inf
+    return 20.0 * math.log10(distortion / amplitudes[0])
+
+
+def tone_gains(time, source, output, f0, stop_hz, periods):
+    """Gain in dB at f0 and at the stop tone, output over source."""
+    frequencies = [f0, stop_hz]
+    applied = tone_amplitudes(time, source, frequencies, f0, periods)
+    received = tone_amplitudes(time, output, frequencies, f0, periods)
+    if np.min(applied) <= MIN_SOURCE_TONE * np.max(applied):
+        raise MeasureError("a tone is missing from the source")
+    if np.any(received <= 0.0):
+        raise MeasureError("a tone is missing from the output")
+    gains = 20.0 * np.log10(received / applied)
+    return float(gains[0]), float(gains[1])
+
+
+def tones_report(gains):
+    """Worst of both ranges; gains maps range name to (gain at f0, gain at the stop tone)."""
+    report = {}
+    for name in RANGE_NAMES:
+        passband, stopband = gains[name]
+        report[f"gain_error_{name}_db"] = abs(passband)
+        report[f"stop_atten_{name}_db"] = passband - stopband
+    report["gain_error_db"] = max(report[f"gain_error_{name}_db"] for name in RANGE_NAMES)
+    report["stop_atten_db"] = min(report[f"stop_atten_{name}_db"] for name in RANGE_NAMES)
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+
+def run_ac(args):
+    ratio, edges = load_design()
+    sweeps = {}
+    for name in RANGE_NAMES:
+        frequency, (gain,) = read_wrdata(data_dir() / f"ac_{name}.dat", "frequency", 1)
+        sweeps[name] = (frequency, gain)
+    return ac_report(sweeps, ratio, edges)
+
+
+def run_thd(args):
+    time, (output,) = read_wrdata(data_dir() / "thd.dat", "time", 1)
+    return {"thd_db": thd_db(time, output, args.f0, args.periods)}
+
+
+def run_tones(args):
+    _, edges = load_design()
+    gains = {}
+    for name in RANGE_NAMES:
+        time, (source, output) = read_wrdata(data_dir() / f"tran_{name}.dat", "time", 2)
+        stop_hz = STOP_TONE_MULTIPLE * edges[name]
+        gains[name] = tone_gains(time, source, output, args.f0, stop_hz, args.periods)
+    return tones_report(gains)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print bench figures from ngspice data files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("ac", help="ripple, attenuation and -3 dB figures of both ranges")
+    for name, text in (("thd", "THD of the output tone"),
+                       ("tones", "passband gain and stop-tone rejection of both ranges")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--f0", type=float, default=1000.0, help="tone frequency in Hz")
+        command.add_argument("--periods", type=int, required=True,
+                             help="whole periods of f0 at the end of the run")
+    args = parser.parse_args(argv)
+
+    handlers = {"ac": run_ac, "thd": run_thd, "tones": run_tones}
+    try:
+        figures = handlers[args.command](args)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure.py {args.command}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
