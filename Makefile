@@ -42,12 +42,17 @@ test: values
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- typical benches
-# One bench at a time at tt, then the results table of all of them.
+# Every bench at tt alone, then one table of all their rows.
 typical: netlists values
+	@rm -f build/typical.md
 	@for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
-	    $(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt || exit 1; \
+	    $(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt --samples 0 || exit 1; \
+	    table=build/signoff/aaf.sim.$$bench/spec/table.md; \
+	    test -s $$table || { echo "error: no table from bench $$bench"; exit 1; }; \
+	    if [ -s build/typical.md ]; then tail -n +3 $$table; else cat $$table; fi >> build/typical.md; \
 	done
+	@echo; cat build/typical.md
 
 # ---------------------------------------------------------------- sign-off
 signoff: netlists values

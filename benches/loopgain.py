@@ -3,12 +3,11 @@
 # loopgain.py          Phase margins from Tian loop-gain injections
 # ----------------------------------------------------------------------------
 
-import math
 import sys
 
 import numpy as np
 
-from measure import MeasureError, data_dir, read_wrdata
+from measure import MeasureError, data_dir, print_figures, read_wrdata
 
 INTEGRATORS = (1, 2, 3)
 RANGES = (("10k", 0), ("40k", 1))
@@ -102,17 +101,7 @@ def stab_report(folder):
 
 
 def main():
-    try:
-        figures = stab_report(data_dir())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
-    except MeasureError as error:
-        print(f"loopgain.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("loopgain.py", lambda: stab_report(data_dir()))
 
 
 if __name__ == "__main__":

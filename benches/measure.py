@@ -302,13 +302,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     handlers = {"ac": run_ac, "thd": run_thd, "tones": run_tones}
+    return print_figures(f"measure.py {args.command}", lambda: handlers[args.command](args))
+
+
+def print_figures(label, compute):
+    """Print the figures as name = value lines, or the error and exit code 1."""
     try:
-        figures = handlers[args.command](args)
+        figures = compute()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
     except MeasureError as error:
-        print(f"measure.py {args.command}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

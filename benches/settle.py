@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, data_dir, read_wrdata
+from measure import MeasureError, data_dir, print_figures, read_wrdata
 
 CM_TOLERANCE = 10e-3
 DM_TOLERANCE = 0.5e-3
@@ -103,14 +103,7 @@ def startup_report(folder):
 
 
 def main():
-    try:
-        figures = startup_report(data_dir())
-    except MeasureError as error:
-        print(f"settle.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("settle.py", lambda: startup_report(data_dir()))
 
 
 if __name__ == "__main__":

@@ -156,3 +156,12 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         loopgain.stab_report(tmp_path)
+
+
+def test_command_fails_on_empty_folder(tmp_path):
+    import os
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "missing data file" in done.stderr
+    assert " = " not in done.stdout

@@ -133,3 +133,13 @@ def test_event_outside_record_fails():
     time = np.linspace(0, 10e-6, 11)
     with pytest.raises(MeasureError):
         settle.settle_time(time, np.zeros_like(time), 0.01, 20e-6)
+
+
+def test_command_fails_on_empty_folder(tmp_path):
+    import os
+    import subprocess
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1
+    assert "missing data file" in done.stderr
+    assert " = " not in done.stdout

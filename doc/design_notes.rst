@@ -1,0 +1,89 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst     Design failures met and how each was fixed
+.. ---------------------------------------------------------------------------
+
+====================
+Vetleap design notes
+====================
+
+Each entry gives a failure met while the filter was designed, its cause and
+its fix. Figures come from the schematic, from ``signoff sim`` runs of the
+named bench unless another run is named.
+
+1. Circuit
+==========
+
+1.1 INT3 phase margin in the 10 kHz range
+-----------------------------------------
+
+The first stability run at tt gave 58.1 deg on the differential loop of INT3
+in the 10 kHz range, against 60 deg. The four switched groups of the 10 kHz
+range make the feedback factor at the virtual ground larger than in the
+40 kHz range, because 24 pF of feedback then faces the same input
+capacitance, so the loop crosses over higher and closer to the second pole
+set by the 4 pF load. The nulling resistor was raised from about 8.4 kOhm to
+about 11 kOhm, which puts its zero near 10 MHz, and the margin rose to
+65.1 deg at tt.
+
+1.2 Phase margin at the corners
+-------------------------------
+
+With the 11 kOhm nulling resistor the whole sign-off run gave 56.6 deg for
+INT2 at slow_cold and 57.6 deg for INT3 at fast_hot, both in the 10 kHz
+range. INT2 carries no 4 pF load, and above the nulling zero its loop
+flattens near unity, so its crossover moves out to 49 MHz. INT3 at fast_hot
+has its second pole too close to crossover. One nulling resistor cannot
+serve both loads.
+
+1.3 Common-mode loop broken at the CMFB input
+---------------------------------------------
+
+Breaking the common-mode loop at the CMFB pair gate gave a return ratio of
+about -330 at 1 kHz, so the phase margin read from it was meaningless. With
+the CMFB open, the path from the outputs through the integrating capacitors
+to the input pair's tail is itself a positive loop with a gain above one,
+and the CMFB loop is measured around an unstable remainder. The sense chains
+were given their own ports (senp, senn), which every integrator ties to its
+outputs, and the stab bench breaks the common mode at the op-amp outputs
+with the sense ports on the far side. The break then cuts both paths, and
+the margin at tt read 54.7 deg.
+
+1.4 Bias mirror outputs 22% high
+--------------------------------
+
+The first bias tree set its 2.5 ratio with nf=2 against nf=5 on the same
+width, and the two devices fell into different model bins, so each output
+gave 6.09 uA instead of 5 uA. The ratio is now made with unit devices
+repeated by mult, which keeps one bin, and the outputs give 4.96 uA at tt.
+
+1.5 Bank switch resistance near its budget
+------------------------------------------
+
+The first series switches (nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 8/0.35)
+measured 2.24 kOhm at slow_cold against 3 kOhm. They were widened to 5 and
+10 um, which gives 1.67 kOhm at slow_cold in the bank check.
+
+2. Derivation
+=============
+
+2.1 Settling after a range change
+---------------------------------
+
+The derivation gives 309 us at nominal RC and 393 us with RC 1.269 times
+nominal for the error to fall below 0.5 mV after the range changes to 10 kHz
+under a 1 kHz, 1 Vpp tone. The plan gave 324 us and 411 us. The slowest pole
+pair carries 0.600 of a unit step at the output, so its initial amplitude is
+0.227 V and 50.56 us times ln(0.227 V / 0.5 mV) is 309 us. The plan's figures
+are kept as the larger bound when the ready delay is sized.
+
+3. Netlisting
+=============
+
+3.1 Parameters lost on the top cell
+-----------------------------------
+
+xschem writes the top cell's ``.subckt`` line as a comment and leaves the
+cell's parameters off it, so aaf_bank, whose unit size is a parameter, had
+no usable subcircuit. aaf_bank writes its own ``.subckt`` line with the
+parameters, and the Makefile drops the commented pair where a cell has its
+own line and restores it elsewhere.
