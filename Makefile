@@ -9,7 +9,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 CELLS    = aaf_ota aaf_bank aaf_bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-BENCHES  = ac noise offset power thd tran stab startup
+BENCHES  = ac noise offset power thd tran stab startup sample
 
 .PHONY: all netlists values test typical signoff clean
 .DELETE_ON_ERROR:

@@ -37,8 +37,8 @@ v1dp   a1p   vg1p   dc 0 ac {dmv}
 v1dm   a1m   vg1m   dc 0 ac {-dmv}
 i1dp   a1p   0      dc 0 ac {dmi}
 i1dm   a1m   0      dc 0 ac {-dmi}
-v1cp   y1p   o1p   dc 0 ac {cmv}
-v1cn   y1n   o1n   dc 0 ac {cmv}
+v1cp   y1p   o1p    dc 0 ac {cmv}
+v1cn   y1n   o1n    dc 0 ac {cmv}
 i1cp   y1p   0      dc 0 ac {cmi}
 i1cn   y1n   0      dc 0 ac {cmi}
 x1cp   vdd 0 rng y1p  vg1m  aaf_cint
@@ -70,8 +70,8 @@ v2dp   a2p   vg2p   dc 0 ac {dmv}
 v2dm   a2m   vg2m   dc 0 ac {-dmv}
 i2dp   a2p   0      dc 0 ac {dmi}
 i2dm   a2m   0      dc 0 ac {-dmi}
-v2cp   y2p   o2p   dc 0 ac {cmv}
-v2cn   y2n   o2n   dc 0 ac {cmv}
+v2cp   y2p   o2p    dc 0 ac {cmv}
+v2cn   y2n   o2n    dc 0 ac {cmv}
 i2cp   y2p   0      dc 0 ac {cmi}
 i2cn   y2n   0      dc 0 ac {cmi}
 x2cp   vdd 0 rng y2p  vg2m  aaf_cint
@@ -97,8 +97,8 @@ v3dp   a3p   vg3p   dc 0 ac {dmv}
 v3dm   a3m   vg3m   dc 0 ac {-dmv}
 i3dp   a3p   0      dc 0 ac {dmi}
 i3dm   a3m   0      dc 0 ac {-dmi}
-v3cp   y3p   o3p   dc 0 ac {cmv}
-v3cn   y3n   o3n   dc 0 ac {cmv}
+v3cp   y3p   o3p    dc 0 ac {cmv}
+v3cn   y3n   o3n    dc 0 ac {cmv}
 i3cp   y3p   0      dc 0 ac {cmi}
 i3cn   y3n   0      dc 0 ac {cmi}
 x3cp   vdd 0 rng y3p  vg3m  aaf_cint

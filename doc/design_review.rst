@@ -137,6 +137,9 @@ following table with their present state.
    * - 13
      - Every bench keeps 4 pF connected, so recovery from the converter's
        sampling network being reconnected is never tested.
-     - A bench that reconnects 4 pF per side through a real switch at the
-       converter's sample rate and holds recovery to 0.5 mV.
-     - open, listed as pending
+     - The sample bench replaces the fixed load by 4 pF per side behind
+       transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, cleared to
+       vcm between samples, at 200 kS/s with a 1.25 us acquisition window
+       and a 0.5 V differential input in both ranges.
+     - covered by the project rows sample_error and sample_recovery at
+       every corner
