@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, data_dir, read_wrdata
+from measure import MeasureError, data_dir, print_figures, read_wrdata
 from settle import settle_time
 
 TOLERANCE   = 0.5e-3
@@ -106,14 +106,7 @@ def sample_report(folder):
 
 
 def main():
-    try:
-        figures = sample_report(data_dir())
-    except MeasureError as error:
-        print(f"sample.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("sample.py", lambda: sample_report(data_dir()))
 
 
 if __name__ == "__main__":
