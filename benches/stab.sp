@@ -131,11 +131,29 @@ set wr_vecnames
 foreach rv 0 1
   alterparam rngv = $rv
 
-* ---------------------------------------------------------------- DM, voltage injection
-  alterparam dmv = 1
+* ---------------------------------------------------------------- operating point
+  alterparam dmv = 0
   alterparam dmi = 0
   alterparam cmv = 0
   alterparam cmi = 0
+  reset
+  op
+  * Outputs within 20 mV of vcm, so not the state latched at vss
+  let op_dev = vector(6)
+  let op_dev[0] = abs(v(y1p) - v(vcm))
+  let op_dev[1] = abs(v(y1n) - v(vcm))
+  let op_dev[2] = abs(v(y2p) - v(vcm))
+  let op_dev[3] = abs(v(y2n) - v(vcm))
+  let op_dev[4] = abs(v(y3p) - v(vcm))
+  let op_dev[5] = abs(v(y3n) - v(vcm))
+  let op_worst_mv = 1000 * vecmax(op_dev)
+  echo "op_dev_rng{$rv}_mv = $&op_worst_mv"
+  if op_worst_mv > 20
+    echo "Error: an integrator output sits $&op_worst_mv mV away from vcm"
+  end
+
+* ---------------------------------------------------------------- DM, voltage injection
+  alterparam dmv = 1
   reset
   ac dec 40 1k 1g
   let d1 = (v(a1p) - v(a1m))/2

@@ -33,9 +33,29 @@ INT2 at slow_cold and 57.6 deg for INT3 at fast_hot, both in the 10 kHz
 range. INT2 carries no 4 pF load, and above the nulling zero its loop
 flattens near unity, so its crossover moves out to 49 MHz. INT3 at fast_hot
 has its second pole too close to crossover. One nulling resistor cannot
-serve both loads.
+serve both loads, and the poly resistor moves the wrong way over the
+corners: it is highest at slow_cold, where both stages' gm are highest, and
+lowest at fast_hot, where gm2 is lowest, so the zero sat at 9.7 MHz and
+16 MHz.
 
-1.3 Common-mode loop broken at the CMFB input
+An nfet_01v8 (0.84/1) now sits across each nulling resistor with its gate at
+vdd, so its gate-source voltage is the second stage's source-gate voltage
+and its resistance falls as gm rises. The poly part was lengthened to about
+14 kOhm, and the zero stays between 11 MHz and 14 MHz over the corners. The
+second stage was widened to 60/0.35 with 40 uA per side for more gm2, and
+the Miller capacitor grew to 1.82 pF. The worst margins became 69.9 deg
+(differential) and 58.9 deg (common mode), and the power at tt rose from
+536 uW to 590 uW.
+
+1.3 One op-amp design for three loads
+-------------------------------------
+
+The plan splits the supply current as INT3 130 uA and INT1, INT2 55 uA each.
+All three integrators use the same aaf_ota, sized for the 4 pF load of INT3,
+so each draws about 100 uA and the filter 328 uA at tt (590 uW). This is
+inside the 750 uW row, and INT1 and INT2 carry margin they do not need.
+
+1.4 Common-mode loop broken at the CMFB input
 ---------------------------------------------
 
 Breaking the common-mode loop at the CMFB pair gate gave a return ratio of
@@ -48,7 +68,7 @@ outputs, and the stab bench breaks the common mode at the op-amp outputs
 with the sense ports on the far side. The break then cuts both paths, and
 the margin at tt read 54.7 deg.
 
-1.4 Bias mirror outputs 22% high
+1.5 Bias mirror outputs 22% high
 --------------------------------
 
 The first bias tree set its 2.5 ratio with nf=2 against nf=5 on the same
@@ -56,7 +76,7 @@ width, and the two devices fell into different model bins, so each output
 gave 6.09 uA instead of 5 uA. The ratio is now made with unit devices
 repeated by mult, which keeps one bin, and the outputs give 4.96 uA at tt.
 
-1.5 Bank switch resistance near its budget
+1.6 Bank switch resistance near its budget
 ------------------------------------------
 
 The first series switches (nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 8/0.35)

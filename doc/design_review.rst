@@ -128,7 +128,8 @@ following table with their present state.
      - The startup bench holds pd from a fully discharged operating point
        with a 0.5 V differential input, releases it, and prints the common
        mode and the differential settling in both ranges.
-     - bench built; the ready count that it sizes comes with aaf_ctrl
+     - bench built. It measured 97 us in the 40 kHz range at slow_cold,
+       so a 102 us count has no margin. The count comes with aaf_ctrl.
    * - 12
      - No clk frequency is stated, so the ready count has no defined delay.
      - The maximum clk frequency goes into the port table and datasheet,

@@ -2,6 +2,7 @@
 # test_loopgain.py     Tian return ratio and phase margin figures
 # ----------------------------------------------------------------------------
 
+import os
 import shutil
 import subprocess
 import sys
@@ -159,7 +160,6 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_command_fails_on_empty_folder(tmp_path):
-    import os
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")], capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -136,8 +138,6 @@ def test_event_outside_record_fails():
 
 
 def test_command_fails_on_empty_folder(tmp_path):
-    import os
-    import subprocess
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py")], capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1

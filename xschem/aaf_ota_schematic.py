@@ -68,9 +68,10 @@ P = dict(
     wl=16,   ll=2,    nfl=2,    # PMOS loads
     wd=4.95, ld=2,    nfd=1,    # CMFB diodes
     wc=12,   lc=1,    nfc=2,    # CMFB pair
-    ntail=3, ncm=1,   nsink=7,  # mirror units
-    w2=34,   l2=0.35, nf2=8,    # second-stage PMOS
-    rz=10, cc=27,   cs=12,    # nulling resistor length, Miller and sense MIM sides
+    ntail=3, ncm=1,   nsink=8,  # mirror units
+    w2=60,   l2=0.35, nf2=12,   # second-stage PMOS
+    wz=0.84, lz=1,              # tracking nulling NMOS
+    rz=13,   cc=30,   cs=12,    # nulling resistor length, Miller and sense MIM sides
     wa=0.42, la=2,              # start-up sinks
     rsu=5,   rdeg=15, wct=4.3,  # sense units of 100 kOhm, degeneration, CMFB tails
 )
@@ -81,8 +82,8 @@ mos("n", "Mbias", "ib", "ib", "vss", u, P["lu"], 1, "bias diode, unit 8/4 at 5 u
 mos("n", "Mtail", "tail", "ib", "vss", u*P["ntail"], P["lu"], P["ntail"], "tail, 3 units, 15 uA, 0.18 V left at slow_cold")
 mos("n", "Mcmtailsense", "cmtailsense", "ib", "vss", P["wct"], P["lu"], 1, "cmfb tail, trimmed to track the main tail at its drain voltage")
 mos("n", "Mcmtailref", "cmtailref", "ib", "vss", P["wct"], P["lu"], 1, "cmfb tail, trimmed to track the main tail at its drain voltage")
-mos("n", "Msinkp", "outp", "ib", "vss", u*P["nsink"], P["lu"], P["nsink"], "output sink, 7 units, 35 uA, Vdsat 0.16 V")
-mos("n", "Msinkn", "outn", "ib", "vss", u*P["nsink"], P["lu"], P["nsink"], "output sink, 7 units, 35 uA, Vdsat 0.16 V")
+mos("n", "Msinkp", "outp", "ib", "vss", u*P["nsink"], P["lu"], P["nsink"], "output sink, 8 units, 40 uA, Vdsat 0.16 V")
+mos("n", "Msinkn", "outn", "ib", "vss", u*P["nsink"], P["lu"], P["nsink"], "output sink, 8 units, 40 uA, Vdsat 0.16 V")
 
 # ---------------------------------------------------------------- input pair and loads
 mos("n", "Minp", "drivep", "inp", "tail", P["win"], P["lin"], P["nfin"], "input pair, 192 um2 in weak inversion for gm, offset and 1/f")
@@ -91,14 +92,19 @@ mos("p", "Mloadp", "drivep", "cmgate", "vdd", P["wl"], P["ll"], P["nfl"], "load,
 mos("p", "Mloadn", "driven", "cmgate", "vdd", P["wl"], P["ll"], P["nfl"], "load, moderate inversion keeps VSG near 1.2 V at slow_cold")
 
 # ---------------------------------------------------------------- second stage
-mos("p", "Moutp", "outp", "drivep", "vdd", P["w2"], P["l2"], P["nf2"], "second stage, gm near 550 uS, short L keeps the drive node light")
-mos("p", "Moutn", "outn", "driven", "vdd", P["w2"], P["l2"], P["nf2"], "second stage, gm near 550 uS, short L keeps the drive node light")
+mos("p", "Moutp", "outp", "drivep", "vdd", P["w2"], P["l2"], P["nf2"], "second stage, wide for gm/Id near 15, 600 uS at 40 uA, short L keeps the drive node light")
+mos("p", "Moutn", "outn", "driven", "vdd", P["w2"], P["l2"], P["nf2"], "second stage, wide for gm/Id near 15, 600 uS at 40 uA, short L keeps the drive node light")
 
 # ---------------------------------------------------------------- Miller compensation
-res("Rzp", "drivep", "zerop", P["rz"], "nulling resistor about 11k, its zero near 10 MHz offsets the second pole of INT3 with 4 pF")
-res("Rzn", "driven", "zeron", P["rz"], "nulling resistor about 11k, its zero near 10 MHz offsets the second pole of INT3 with 4 pF")
-mim("Ccp", "zerop", "outp", P["cc"], P["cc"], "Miller cap 1.47 pF, sets GBW with the pair gm")
-mim("Ccn", "zeron", "outn", P["cc"], P["cc"], "Miller cap 1.47 pF, sets GBW with the pair gm")
+res("Rzp", "drivep", "zerop", P["rz"], "poly part of the nulling resistor, 14k, dominates at fast_hot where Mz is weak")
+res("Rzn", "driven", "zeron", P["rz"], "poly part of the nulling resistor, 14k, dominates at fast_hot where Mz is weak")
+# Mz across each nulling resistor has the second-stage VSG as its VGS, so Rz
+# falls where gm1 and gm2 rise. A poly resistor alone rises at slow_cold and
+# falls at fast_hot, which moves the zero against the second pole of INT3.
+mos("n", "Mzp", "zerop", "vdd", "drivep", P["wz"], P["lz"], 1, "tracking part of the nulling resistor, 13k to 62k, Rz 7.1k to 10.5k from slow_cold to fast_hot")
+mos("n", "Mzn", "zeron", "vdd", "driven", P["wz"], P["lz"], 1, "tracking part of the nulling resistor, 13k to 62k, Rz 7.1k to 10.5k from slow_cold to fast_hot")
+mim("Ccp", "zerop", "outp", P["cc"], P["cc"], "Miller cap 1.82 pF, sets GBW near 15 MHz with the pair gm")
+mim("Ccn", "zeron", "outn", P["cc"], P["cc"], "Miller cap 1.82 pF, sets GBW near 15 MHz with the pair gm")
 cbp = 2e-15*(P["cc"]+0.15)**2*0.05
 wire("Cbotp", "outp", f"{cbp*1e15:.0f}f", "bottom plate estimate, 5 percent of the Miller cap")
 wire("Cbotn", "outn", f"{cbp*1e15:.0f}f", "bottom plate estimate, 5 percent of the Miller cap")
