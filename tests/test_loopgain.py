@@ -2,7 +2,6 @@
 # test_loopgain.py     Tian return ratio and phase margin figures
 # ----------------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 import sys
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopgain  # noqa: E402
+from conftest import run_post  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -160,8 +160,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_command_fails_on_empty_folder(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loopgain.py")], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    done = run_post("loopgain.py", tmp_path)
     assert done.returncode == 1
     assert "missing data file" in done.stderr
     assert " = " not in done.stdout

@@ -162,21 +162,18 @@ def test_missing_record_fails(tmp_path):
         sample.sample_report(tmp_path)
 
 
-def test_garbled_record_fails(tmp_path):
-    write_bench(tmp_path, [20e-9], [20e-9])
-    path = tmp_path / sample.RANGES[0][1]
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].split(" ", 1)[0] + " nan"
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError):
-        sample.sample_report(tmp_path)
+DAMAGES = {
+    "nan value":     (0, lambda lines: lines[:5] + [lines[5].split(" ", 1)[0] + " nan"] + lines[6:]),
+    "cut last line": (1, lambda lines: lines[:-1] + [lines[-1].split(" ", 1)[0]]),
+}
 
 
-def test_truncated_record_fails(tmp_path):
+@pytest.mark.parametrize("damage", sorted(DAMAGES))
+def test_damaged_record_fails(tmp_path, damage):
     write_bench(tmp_path, [20e-9], [20e-9])
-    path = tmp_path / sample.RANGES[1][1]
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1] + [lines[-1].split(" ", 1)[0]]) + "\n")
+    index, edit = DAMAGES[damage]
+    path = tmp_path / sample.RANGES[index][1]
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
     with pytest.raises(MeasureError):
         sample.sample_report(tmp_path)
 

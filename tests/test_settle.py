@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import settle  # noqa: E402
+from conftest import run_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -138,8 +137,7 @@ def test_event_outside_record_fails():
 
 
 def test_command_fails_on_empty_folder(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py")], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    done = run_post("settle.py", tmp_path)
     assert done.returncode == 1
     assert "missing data file" in done.stderr
     assert " = " not in done.stdout

@@ -68,11 +68,10 @@ P = dict(
     wl=16,   ll=2,    nfl=2,    # PMOS loads
     wd=4.95, ld=2,    nfd=1,    # CMFB diodes
     wc=12,   lc=1,    nfc=2,    # CMFB pair
-    ntail=3, ncm=1,   nsink=8,  # mirror units
+    ntail=3, nsink=8,           # mirror units
     w2=60,   l2=0.35, nf2=12,   # second-stage PMOS
     wz=0.84, lz=1,              # tracking nulling NMOS
     rz=13,   cc=30,   cs=12,    # nulling resistor length, Miller and sense MIM sides
-    wa=0.42, la=2,              # start-up sinks
     rsu=5,   rdeg=15, wct=4.3,  # sense units of 100 kOhm, degeneration, CMFB tails
 )
 
