@@ -14,7 +14,8 @@ specification, from three sides: ordinary operation, limits and mode
 changes, and the budgets. The following table lists each failing case that
 was shown, its severity, the fix carried into the design, and the bench or
 test that covers it. The column "now" says whether that cover runs in the
-present sign-off.
+present sign-off. The figures in the failing cases are estimates worked by
+hand from the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +37,13 @@ present sign-off.
        nodesets at vcm and fail unless every integrator output is within
        20 mV of vcm.
      - startup bench (1 us and 100 us ramps, pd pulse, long power-down),
-       operating-point guard in ac, noise and stab
+       operating-point guard in ac, noise and stab, and the planted fault
+       that ties the aid off
      - yes
    * - 2
      - After a range change to 10 kHz the error decays with the slowest pole
-       pair and needs 411 us to reach 0.5 mV at slow_cold, longer than a
+       pair and, by the plan's estimate, needs 411 us to reach 0.5 mV at
+       slow_cold, longer than a
        ready count sized at tt. A clocked clear of ready fails when the
        clock stops.
      - serious
@@ -110,8 +113,9 @@ present sign-off.
 2. Cases from a second reading
 ==============================
 
-A second reading of the plan raised three more cases, listed in the
-following table with their present state.
+A second reading of the plan raised three more cases, again with figures
+estimated by hand. They are listed in the following table with their
+present state.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +132,9 @@ following table with their present state.
      - The startup bench holds pd from a fully discharged operating point
        with a 0.5 V differential input, releases it, and prints the common
        mode and the differential settling in both ranges.
-     - bench built. It measured 97 us in the 40 kHz range at slow_cold,
-       so a 102 us count has no margin. The count comes with aaf_ctrl.
+     - bench built. In a whole ``signoff run`` on the schematic it
+       measured 97 us in the 40 kHz range at slow_cold, so a 102 us count
+       has no margin. The count comes with aaf_ctrl.
    * - 12
      - No clk frequency is stated, so the ready count has no defined delay.
      - The maximum clk frequency goes into the port table and datasheet,

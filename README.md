@@ -67,8 +67,8 @@ tt column gives the typical corner alone.
 | f3db_10k_untrimmed, f3db_40k_untrimmed (stretch) | within 25% | -0.01% and +0.19% | +23.7% and +24.0% | fast_hot | met |
 | ripple_10k_tight, ripple_40k_tight (stretch) | at most 0.5 dB | 0.413 and 0.473 dB | 0.415 and 0.487 dB | fast_hot | met |
 
-The startup bench of the same run also prints how long the differential
-output takes to settle within 0.5 mV, which the ready delay of aaf_ctrl will
+The startup bench of the same run, on the same schematic, also prints how
+long the differential output takes to settle within 0.5 mV, which the ready delay of aaf_ctrl will
 have to cover. The following table gives those figures in us.
 
 | Event | tt | slow_cold | fast_hot |
