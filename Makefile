@@ -7,8 +7,10 @@ XSCHEM  ?= xschem
 SIGNOFF ?= signoff
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS    = aaf_ota aaf_bank aaf_bias
+CELLS    = aaf_ota aaf_bank aaf_intbank aaf_bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LVS_CELLS = aaf_ota aaf_bank aaf_intbank
+LVS_NETLISTS = $(LVS_CELLS:%=build/netlist/lvs/%.spice)
 BENCHES  = ac noise offset power thd tran stab startup sample
 
 .PHONY: all netlists values test typical signoff clean
@@ -19,7 +21,7 @@ all: netlists
 # ---------------------------------------------------------------- leaf netlists
 # xschem returns non-zero on an open pin, and an empty netlist is a failure
 # too, so both are checked.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/aaf_int1_lvs.spice
 
 # xschem comments out the top cell's .subckt and .ends lines and leaves
 # parameters off them, so a leaf with parameters writes its own pair and the
@@ -32,6 +34,26 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@if grep -qi '^\.subckt $* ' $@; then sed -i '/^\*\*\.subckt /d; /^\*\*\.ends/d' $@; \
 	 else sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@; fi
 	@grep -qi '^\.subckt $* ' $@ || { echo "error: no subcircuit $* in $@"; exit 1; }
+
+# The same leaves without their estimated wire loads, which carry
+# lvs_ignore=open, form INT1's LVS reference with the integrator wrapper and
+# the bank wrappers that it uses.
+build/netlist/lvs/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist/lvs "$(HOME)/.xschem"
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' \
+	    -o build/netlist/lvs -N $*.spice $<
+	@test -s $@ || { echo "error: empty netlist $@"; exit 1; }
+	@if grep -qi '^\.subckt $* ' $@; then sed -i '/^\*\*\.subckt /d; /^\*\*\.ends/d' $@; \
+	 else sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@; fi
+	@grep -qi '^\.subckt $* ' $@ || { echo "error: no subcircuit $* in $@"; exit 1; }
+	@! grep -qiE '^c' $@ || { echo "error: an ideal capacitor is left in $@"; exit 1; }
+
+build/netlist/aaf_int1_lvs.spice: spice/aaf_int1.spice spice/aaf_passives.spice $(LVS_NETLISTS)
+	@mkdir -p build/netlist
+	{ echo "* INT1 LVS reference, built by make from spice/aaf_int1.spice and the leaves"; \
+	  cat spice/aaf_int1.spice; \
+	  sed -n '/^\.subckt aaf_cint /,/^\.ends/p; /^\.subckt aaf_cc13 /,/^\.ends/p' spice/aaf_passives.spice; \
+	  cat $(LVS_NETLISTS); } > $@
 
 # ---------------------------------------------------------------- derivation
 values:

@@ -73,10 +73,13 @@ CHAINS = [
     ("aaf_r32", "G32"),
     ("aaf_r33", "G33"),
 ]
+# The kit's MIM generator stops at 30 um a side, so an integrating group is
+# four units. A coupling group split four ways would shrink to 5 um, where the
+# edge term weighs more, so it stays one unit.
 BANKS = [
-    ("aaf_cint", None),
-    ("aaf_cc13", "Cc13"),
-    ("aaf_cc31", "Cc31"),
+    ("aaf_cint", None,   4, "aaf_intbank"),
+    ("aaf_cc13", "Cc13", 1, "aaf_bank"),
+    ("aaf_cc31", "Cc31", 1, "aaf_bank"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -438,16 +441,19 @@ def derive():
         }
 
     capacitors = {}
-    for cell, key in BANKS:
+    for cell, key, units, bank in BANKS:
         ratio = 1.0 if key is None else coeff[key]
-        unit = ratio * RANGES["40k"]["c0_f"]
-        side = mim_side(unit)
+        group = ratio * RANGES["40k"]["c0_f"]
+        side = mim_side(group / units)
         capacitors[cell] = {
             "ratio_to_c0": ratio,
-            "unit_f": unit,
-            "units": 4,
-            "c_40k_f": unit,
-            "c_10k_f": 4 * unit,
+            "bank": bank,
+            "group_f": group,
+            "units_per_group": units,
+            "unit_f": mim_capacitance(side, side),
+            "groups": 4,
+            "c_40k_f": group,
+            "c_10k_f": 4 * group,
             "w_um": side,
             "l_um": side,
         }
@@ -554,15 +560,15 @@ def render_spice(values):
         "* Square cap_mim_m3_1 units, one fixed and three switched groups",
         "",
     ]
-    summary = [["*", "cell", "C/C0", "group/fF", "10k range/fF", "side/um"]]
+    summary = [["*", "cell", "bank", "C/C0", "group/fF", "units", "10k range/fF", "side/um"]]
     for cell, item in values["capacitors"].items():
-        summary.append(["*", cell, _num(item["ratio_to_c0"]), _num(item["unit_f"] * 1e15),
-                        _num(item["c_10k_f"] * 1e15), _num(item["w_um"])])
+        summary.append(["*", cell, item["bank"], _num(item["ratio_to_c0"]), _num(item["group_f"] * 1e15),
+                        str(item["units_per_group"]), _num(item["c_10k_f"] * 1e15), _num(item["w_um"])])
     lines += _columns(summary)
 
     for cell, item in values["capacitors"].items():
         lines += ["", f".subckt {cell} vdd vss rng bot top",
-                  f"xbank vdd vss rng bot top aaf_bank w={_num(item['w_um'])} l={_num(item['l_um'])}",
+                  f"xbank vdd vss rng bot top {item['bank']} w={_num(item['w_um'])} l={_num(item['l_um'])}",
                   f".ends {cell}"]
     return "\n".join(lines) + "\n"
 

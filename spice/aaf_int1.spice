@@ -4,12 +4,17 @@
 
 * A p-side node onto vgp enters with a positive sign, so the coupling bank
 * takes cpp onto vgp like any straight input at the top level.
+*
+* The op-amp inputs (ainp, ainn) and outputs (oap, oan) are ports of their
+* own, which aaf_top joins to vgp, vgm, outp and outn. A bench breaks the
+* loops there, outside the cell, so that it runs the drawn INT1 in place.
+* The CMFB senses outp and outn, on the far side of that break. INT1 is
+* drawn, so it carries no estimated wire loads: its extraction holds them.
 
-.subckt aaf_int1 vdd vss ib pd vcm rng vgp vgm outp outn cpp cpn
+.subckt aaf_int1 vdd vss ib pd vcm rng vgp vgm ainp ainn oap oan outp outn cpp cpn
 
 * ---------------------------------------------------------------- amplifier
-* the CMFB senses the integrator outputs
-xota   vdd vss ib pd vcm vgp vgm outp outn outp outn  aaf_ota
+xota   vdd vss ib pd vcm ainp ainn oap oan outp outn  aaf_ota
 
 * ---------------------------------------------------------------- integrating banks
 xcintp vdd vss rng outp vgm                 aaf_cint
@@ -18,11 +23,5 @@ xcintn vdd vss rng outn vgp                 aaf_cint
 * ---------------------------------------------------------------- coupling banks
 xccp   vdd vss rng cpp  vgp                 aaf_cc13
 xccn   vdd vss rng cpn  vgm                 aaf_cc13
-
-* ---------------------------------------------------------------- wire loads
-cwvgp  vgp  vss  30f
-cwvgm  vgm  vss  30f
-cwoutp outp vss  60f
-cwoutn outn vss  60f
 
 .ends aaf_int1

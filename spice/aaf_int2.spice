@@ -2,11 +2,13 @@
 * aaf_int2.spice        Middle leapfrog integrator, lossless
 * ----------------------------------------------------------------------------
 
-.subckt aaf_int2 vdd vss ib pd vcm rng vgp vgm outp outn
+* Ports as aaf_int1: the op-amp inputs and outputs are joined to the
+* integrator's nets in aaf_top, so a bench can break the loops outside.
+
+.subckt aaf_int2 vdd vss ib pd vcm rng vgp vgm ainp ainn oap oan outp outn
 
 * ---------------------------------------------------------------- amplifier
-* the CMFB senses the integrator outputs
-xota   vdd vss ib pd vcm vgp vgm outp outn outp outn  aaf_ota
+xota   vdd vss ib pd vcm ainp ainn oap oan outp outn  aaf_ota
 
 * ---------------------------------------------------------------- integrating banks
 xcintp vdd vss rng outp vgm                 aaf_cint

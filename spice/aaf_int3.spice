@@ -3,13 +3,13 @@
 * ----------------------------------------------------------------------------
 
 * A p-side node onto vgp enters with a positive sign, so the coupling bank
-* takes cpp onto vgp like any straight input at the top level.
+* takes cpp onto vgp like any straight input at the top level. Ports as
+* aaf_int1.
 
-.subckt aaf_int3 vdd vss ib pd vcm rng vgp vgm outp outn cpp cpn
+.subckt aaf_int3 vdd vss ib pd vcm rng vgp vgm ainp ainn oap oan outp outn cpp cpn
 
 * ---------------------------------------------------------------- amplifier
-* the CMFB senses the integrator outputs
-xota   vdd vss ib pd vcm vgp vgm outp outn outp outn  aaf_ota
+xota   vdd vss ib pd vcm ainp ainn oap oan outp outn  aaf_ota
 
 * ---------------------------------------------------------------- integrating banks
 xcintp vdd vss rng outp vgm                 aaf_cint

@@ -16,9 +16,10 @@
 xbias  vdd vss ibias pd ib1 ib2 ib3                                      aaf_bias
 
 * ---------------------------------------------------------------- integrators
-xint1  vdd vss ib1 pd vcm rng vg1p vg1m y1p  y1n  outp outn               aaf_int1
-xint2  vdd vss ib2 pd vcm rng vg2p vg2m y2p  y2n                          aaf_int2
-xint3  vdd vss ib3 pd vcm rng vg3p vg3m outp outn y1p  y1n                aaf_int3
+* op-amp pins joined to the integrator nets
+xint1  vdd vss ib1 pd vcm rng vg1p vg1m vg1p vg1m y1p  y1n  y1p  y1n  outp outn  aaf_int1
+xint2  vdd vss ib2 pd vcm rng vg2p vg2m vg2p vg2m y2p  y2n  y2p  y2n             aaf_int2
+xint3  vdd vss ib3 pd vcm rng vg3p vg3m vg3p vg3m outp outn outp outn y1p  y1n   aaf_int3
 
 * ---------------------------------------------------------------- INT1 inputs
 * plus vin, minus y1, minus y2

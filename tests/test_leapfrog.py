@@ -196,9 +196,18 @@ def test_capacitor_units(values):
     for cell, ratio in expected.items():
         item = values["capacitors"][cell]
         assert item["w_um"] == item["l_um"]
-        assert leapfrog.mim_capacitance(item["w_um"], item["l_um"]) == pytest.approx(
+        units = item["units_per_group"]
+        assert units * leapfrog.mim_capacitance(item["w_um"], item["l_um"]) == pytest.approx(
             ratio * 6e-12, rel=0.005)
         assert item["c_10k_f"] == pytest.approx(4 * item["c_40k_f"], rel=1e-12)
+
+
+def test_capacitor_units_fit_the_generator(values):
+    # The kit's MIM generator draws at most 30 um a side.
+    assert values["capacitors"]["aaf_cint"]["units_per_group"] == 4
+    assert values["capacitors"]["aaf_cint"]["w_um"] == pytest.approx(27.236, abs=0.01)
+    for item in values["capacitors"].values():
+        assert 5.0 < item["w_um"] <= 30.0
 
 
 def test_resistor_chains_in_ngspice(values, tmp_path):

@@ -121,6 +121,7 @@ N 40 -370 40 -350 {lab=bot}
 C {devices/lab_pin.sym} 40 -350 3 0 {name=l23 sig_type=std_logic lab=bot}
 T {one unit, always in} 100 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 40 -200 0 0 {name=CB0
+lvs_ignore=open
 m=1
 value=\{0.1e-15*(w+0.15)*(l+0.15)\}
 }
@@ -130,6 +131,7 @@ N 40 -170 40 -150 {lab=vss}
 C {devices/lab_pin.sym} 40 -150 3 0 {name=l25 sig_type=std_logic lab=vss}
 T {bottom plate, 5 % of the unit} 60 -210 0 0 0.2 0.2 {}
 C {devices/capa.sym} 40 -40 0 0 {name=CW0
+lvs_ignore=open
 m=1
 value=4f
 }
@@ -139,6 +141,7 @@ N 40 -10 40 10 {lab=vss}
 C {devices/lab_pin.sym} 40 10 3 0 {name=l27 sig_type=std_logic lab=vss}
 T {top wire} 60 -50 0 0 0.2 0.2 {}
 C {devices/capa.sym} 160 -40 0 0 {name=CW1
+lvs_ignore=open
 m=1
 value=4f
 }
@@ -155,6 +158,7 @@ N 620 -370 620 -350 {lab=bot}
 C {devices/lab_pin.sym} 620 -350 3 0 {name=l31 sig_type=std_logic lab=bot}
 T {switched unit, top plate to the gates} 680 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 620 -200 0 0 {name=CB1
+lvs_ignore=open
 m=1
 value=\{0.1e-15*(w+0.15)*(l+0.15)\}
 }
@@ -163,6 +167,7 @@ C {devices/lab_pin.sym} 620 -250 1 0 {name=l32 sig_type=std_logic lab=bot}
 N 620 -170 620 -150 {lab=vss}
 C {devices/lab_pin.sym} 620 -150 3 0 {name=l33 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 620 -40 0 0 {name=CW2
+lvs_ignore=open
 m=1
 value=2f
 }
@@ -272,6 +277,7 @@ N 1320 -370 1320 -350 {lab=bot}
 C {devices/lab_pin.sym} 1320 -350 3 0 {name=l53 sig_type=std_logic lab=bot}
 T {as group 1} 1380 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 -200 0 0 {name=CB2
+lvs_ignore=open
 m=1
 value=\{0.1e-15*(w+0.15)*(l+0.15)\}
 }
@@ -280,6 +286,7 @@ C {devices/lab_pin.sym} 1320 -250 1 0 {name=l54 sig_type=std_logic lab=bot}
 N 1320 -170 1320 -150 {lab=vss}
 C {devices/lab_pin.sym} 1320 -150 3 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1320 -40 0 0 {name=CW3
+lvs_ignore=open
 m=1
 value=2f
 }
@@ -387,6 +394,7 @@ N 2020 -370 2020 -350 {lab=bot}
 C {devices/lab_pin.sym} 2020 -350 3 0 {name=l75 sig_type=std_logic lab=bot}
 T {as group 1} 2080 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2020 -200 0 0 {name=CB3
+lvs_ignore=open
 m=1
 value=\{0.1e-15*(w+0.15)*(l+0.15)\}
 }
@@ -395,6 +403,7 @@ C {devices/lab_pin.sym} 2020 -250 1 0 {name=l76 sig_type=std_logic lab=bot}
 N 2020 -170 2020 -150 {lab=vss}
 C {devices/lab_pin.sym} 2020 -150 3 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2020 -40 0 0 {name=CW4
+lvs_ignore=open
 m=1
 value=2f
 }
@@ -495,6 +504,7 @@ N 2200 -40 2220 -40 {lab=vdd}
 C {devices/lab_pin.sym} 2220 -40 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {as group 1} 2240 -35 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 180 0 0 {name=CW5
+lvs_ignore=open
 m=1
 value=2f
 }
@@ -504,6 +514,7 @@ N -200 210 -200 230 {lab=vss}
 C {devices/lab_pin.sym} -200 230 3 0 {name=l97 sig_type=std_logic lab=vss}
 T {gate wires} -180 170 0 0 0.2 0.2 {}
 C {devices/capa.sym} -80 180 0 0 {name=CW6
+lvs_ignore=open
 m=1
 value=2f
 }

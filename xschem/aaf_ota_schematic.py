@@ -52,7 +52,7 @@ def mim(name, top, bottom, width, length, note):
 
 
 def wire(name, node, value, note):
-    devices.append(("w", name, {"p": node, "m": "vss"}, f"name={name}\nm=1\nvalue={value}", note))
+    devices.append(("w", name, {"p": node, "m": "vss"}, f"name={name}\nlvs_ignore=open\nm=1\nvalue={value}", note))
 
 
 def chain(prefix, start, end, units, length, note):
