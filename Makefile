@@ -48,12 +48,15 @@ build/netlist/lvs/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "error: no subcircuit $* in $@"; exit 1; }
 	@! grep -qiE '^c' $@ || { echo "error: an ideal capacitor is left in $@"; exit 1; }
 
-build/netlist/aaf_int1_lvs.spice: spice/aaf_int1.spice spice/aaf_passives.spice $(LVS_NETLISTS)
+# Each bank serves one size inside INT1, so its unit size is written in as
+# a number: LVS compares sizes, and the unit parameter of a bank is not
+# resolved by every reader.
+build/netlist/aaf_int1_lvs.spice: spice/aaf_int1.spice design/aaf_values.json $(LVS_NETLISTS)
 	@mkdir -p build/netlist
 	{ echo "* INT1 LVS reference, built by make from spice/aaf_int1.spice and the leaves"; \
 	  cat spice/aaf_int1.spice; \
-	  sed -n '/^\.subckt aaf_cint /,/^\.ends/p; /^\.subckt aaf_cc13 /,/^\.ends/p' spice/aaf_passives.spice; \
-	  cat $(LVS_NETLISTS); } > $@
+	  $(PYTHON) design/lvs_banks.py build/netlist/lvs/aaf_intbank.spice build/netlist/lvs/aaf_bank.spice; \
+	  cat build/netlist/lvs/aaf_ota.spice; } > $@
 
 # ---------------------------------------------------------------- derivation
 values:
