@@ -63,7 +63,7 @@ values:
 	$(PYTHON) design/leapfrog.py --check
 
 # ---------------------------------------------------------------- tests
-test: values
+test: values netlists
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- typical benches
