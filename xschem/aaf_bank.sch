@@ -123,13 +123,13 @@ T {one unit, always in} 100 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 40 -200 0 0 {name=CB0
 lvs_ignore=open
 m=1
-value=\{0.1e-15*(w+0.15)*(l+0.15)\}
+value=\{0.025e-15*(w+0.15)*(l+0.15)\}
 }
 N 40 -230 40 -250 {lab=bot}
 C {devices/lab_pin.sym} 40 -250 1 0 {name=l24 sig_type=std_logic lab=bot}
 N 40 -170 40 -150 {lab=vss}
 C {devices/lab_pin.sym} 40 -150 3 0 {name=l25 sig_type=std_logic lab=vss}
-T {bottom plate, 5 % of the unit} 60 -210 0 0 0.2 0.2 {}
+T {bottom plate to substrate, 25 aF/um2} 60 -210 0 0 0.2 0.2 {}
 C {devices/capa.sym} 40 -40 0 0 {name=CW0
 lvs_ignore=open
 m=1
@@ -160,7 +160,7 @@ T {switched unit, top plate to the gates} 680 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 620 -200 0 0 {name=CB1
 lvs_ignore=open
 m=1
-value=\{0.1e-15*(w+0.15)*(l+0.15)\}
+value=\{0.025e-15*(w+0.15)*(l+0.15)\}
 }
 N 620 -230 620 -250 {lab=bot}
 C {devices/lab_pin.sym} 620 -250 1 0 {name=l32 sig_type=std_logic lab=bot}
@@ -279,7 +279,7 @@ T {as group 1} 1380 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1320 -200 0 0 {name=CB2
 lvs_ignore=open
 m=1
-value=\{0.1e-15*(w+0.15)*(l+0.15)\}
+value=\{0.025e-15*(w+0.15)*(l+0.15)\}
 }
 N 1320 -230 1320 -250 {lab=bot}
 C {devices/lab_pin.sym} 1320 -250 1 0 {name=l54 sig_type=std_logic lab=bot}
@@ -396,7 +396,7 @@ T {as group 1} 2080 -365 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2020 -200 0 0 {name=CB3
 lvs_ignore=open
 m=1
-value=\{0.1e-15*(w+0.15)*(l+0.15)\}
+value=\{0.025e-15*(w+0.15)*(l+0.15)\}
 }
 N 2020 -230 2020 -250 {lab=bot}
 C {devices/lab_pin.sym} 2020 -250 1 0 {name=l76 sig_type=std_logic lab=bot}
