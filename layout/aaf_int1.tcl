@@ -10,6 +10,32 @@
 set int_unit      27.2361
 set cc_unit       10.5366
 
+# Op-amp, from aaf_ota: kit device, total width, length and fingers
+array set ota_size {
+    bias        {nfet_01v8   8     4     1}
+    tail        {nfet_01v8   24    4     3}
+    cmtail      {nfet_01v8   4.3   4     1}
+    sink        {nfet_01v8   64    4     8}
+    input       {nfet_01v8   96    2     8}
+    zero        {nfet_01v8   0.84  1     1}
+    cmpair      {nfet_01v8   12    1     2}
+    kicksink    {nfet_01v8   3.6   4     1}
+    aid         {nfet_01v8   0.42  4     1}
+    pdinvn      {nfet_01v8   0.5   0.15  1}
+    pdn         {nfet_01v8   1     0.15  1}
+    load        {pfet_01v8   16    2     2}
+    out         {pfet_01v8   60    0.35  12}
+    diode       {pfet_01v8   4.95  2     1}
+    kicksource  {pfet_01v8   2.5   2     1}
+    pdp         {pfet_01v8   1     0.15  1}
+}
+set rz_length      13
+set rdegen_length  15
+set rsense_length  100
+set rsense_units   5
+set comp_side      30
+set sense_side     12
+
 # ---------------------------------------------------------------- drawing helpers
 
 proc on_grid {value} { return [expr {round($value * 200.0) / 200.0}] }
@@ -393,9 +419,388 @@ foreach y [list 1.0 [expr {$array_north - 1.0}]] {
     hwire metal3 $y $strap_vss 0.5 2.0
     put_via via2 $strap_vss $y
 }
-vwire metal2 $strap_vdd -20 $array_north 2.0
-vwire metal2 $strap_vss -20 $array_north 2.0
-vwire metal2 $strap_rng -20 $array_north 0.5
+vwire metal2 $strap_vdd -15 $array_north 2.0
+vwire metal2 $strap_vss -92 $array_north 2.0
+vwire metal2 $strap_rng 5 $array_north 0.5
+
+# ---------------------------------------------------------------- op-amp rows
+# Four rows with routing channels between them. A row's rail (the ring side
+# of each device) lies on one edge and its gates face its channel. Matched
+# devices are drawn as halves with dummies at the ends of their group: the
+# input pair is a common-centroid quad over rows n2 and n3, and the loads,
+# the CMFB pair and its diode loads are interdigitated.
+
+set ota_x         75
+set device_gap    2.4
+set track_step    0.8
+
+# channel: y of its first track, direction of the rest, nets in order
+set channels_ota {
+    c {-24.66 -1 {cmgate cmref pdb pd drivep driven kick oap oan}}
+    b {-47.07 -1 {ainp ainn tail drivep driven vdd zerop zeron sense vcm cmgate cmref}}
+    a {-71.87 -1 {ib kick pd pdb tail drivep driven oap oan cmtailsense cmtailref}}
+}
+foreach {channel first step nets} [join $channels_ota] {
+    set index 0
+    foreach net $nets {
+        set track_at($channel,$net) [expr {$first + $step * $track_step * $index}]
+        incr index
+    }
+}
+proc track {channel net x} {
+    global track_at track_span
+    lappend track_span($channel,$net) $x
+    return $track_at($channel,$net)
+}
+
+# row: rail y, rail net, side of the rail, channel
+array set row_rail    {p1 -14.0  n3 -32.5  n2 -70.87  n1 -90.87}
+array set row_net     {p1 vdd    n3 vss    n2 vss     n1 vss}
+array set row_bottom  {p1 0      n3 0      n2 1       n1 1}
+array set row_channel {p1 c      n3 b      n2 b       n1 a}
+
+# Device piece, with its outline's west edge at x. Share is whole, half or
+# dummy. Sources and drains go to the row's rail or to a channel.
+proc ota_piece {row name key share x {gate ""} {drain ""} {source ""} {drain_to ""} {source_to ""}} {
+    global ota_size row_rail row_bottom row_channel dev
+    lassign $ota_size($key) type width length fingers
+    if {$share eq "half"} {
+        set width [expr {$width / 2.0}]
+        if {$fingers > 1} {set fingers [expr {$fingers / 2}]}
+    } elseif {$share eq "dummy"} {
+        set width [expr {$width / $fingers}]
+        set fingers 1
+    }
+    set finger [expr {$width / $fingers}]
+    set height [expr {$finger + ([string match p* $type] ? 1.66 : 1.57)}]
+    set bottom $row_bottom($row)
+    set y [expr {$bottom ? $row_rail($row) : $row_rail($row) - $height}]
+    place_mos $name $type $x $y $finger $length $fingers [expr {$bottom ? "viagb" : "viagt"}] 100
+    lassign $dev($name) x1 y1 x2 y2
+    if {$share eq "dummy"} {
+        # every terminal onto the ring, so the dummy is shorted
+        paint_rect locali $x1 $y1 $x2 $y2
+        return $x2
+    }
+
+    # gate contacts joined on both sides, the channel side led to its track
+    set pitch [expr {$length + 0.29}]
+    set first [expr {[strip_x $name 0] + $pitch / 2.0}]
+    set last  [expr {[strip_x $name $fingers] - $pitch / 2.0}]
+    set top    [gate_y $name n]
+    set lower  [gate_y $name s]
+    paint_rect metal1 [expr {$first - 0.145}] [expr {$top - 0.115}] [expr {$last + 0.145}] [expr {$top + 0.185}]
+    paint_rect metal1 [expr {$first - 0.145}] [expr {$lower - 0.185}] [expr {$last + 0.145}] [expr {$lower + 0.115}]
+    set channel $row_channel($row)
+    set gate_x [expr {$bottom ? $first : $last}]
+    set target_y [track $channel $gate $gate_x]
+    vwire metal1 $gate_x [expr {$bottom ? $top : $lower}] $target_y 0.3
+    put_via via1 $gate_x $target_y
+
+    set centre [centre_y $name]
+    set rail_y $row_rail($row)
+    set outward [expr {$bottom ? -0.1 : 0.1}]
+    foreach {net to parity} [list $source $source_to 0 $drain $drain_to 1] {
+        if {$to eq ""} {set to $channel}
+        if {$fingers == 1} {
+            # single finger: source west, drain east, both led sideways
+            set riser [expr {$parity ? $x2 + 0.6 : $x1 - 0.6}]
+            set y $centre
+            hwire metal2 $y [strip_via $name $parity $y [expr {$parity ? "e" : "w"}]] $riser 0.38
+            set points [list $riser]
+        } else {
+            set reach [expr {$finger / 2.0 - 0.3}]
+            set rail_side [expr {$parity == 0}]
+            set y [expr {($rail_side == $bottom) ? $centre - $reach : $centre + $reach}]
+            set points {}
+            for {set index $parity} {$index <= $fingers} {incr index 2} {
+                set strip [strip_x $name $index]
+                put_via via1 $strip $y
+                lappend points $strip
+            }
+            hwire metal2 $y [lindex $points 0] [lindex $points end] 0.38
+            if {$to ne "rail"} {
+                set points [list [lindex $points [expr {$bottom ? 0 : "end"}]]]
+            }
+        }
+        foreach point $points {
+            if {$to eq "rail"} {
+                vwire metal2 $point $y [expr {$rail_y + $outward}] 0.3
+                put_via via1 $point [expr {$rail_y + $outward}]
+            } else {
+                set target_y [track $to $net $point]
+                vwire metal3 $point $y $target_y 0.3
+                put_via via2 $point $y
+                put_via via2 $point $target_y
+            }
+        }
+    }
+    return $x2
+}
+
+# Row of pieces placed west to east; an entry of a number is extra space
+proc ota_row {row x entries} {
+    global device_gap row_east
+    foreach entry $entries {
+        if {[llength $entry] == 1} {
+            set x [expr {$x + $entry}]
+            continue
+        }
+        set x [expr {[ota_piece $row [lindex $entry 0] [lindex $entry 1] [lindex $entry 2] $x \
+                          {*}[lrange $entry 3 end]] + $device_gap}]
+    }
+    set row_east($row) $x
+}
+
+# name       size        share  gate    drain        source   drain to  source to
+ota_row n1 $ota_x {
+    {aidp       aid         whole  kick    drivep       vss      a  rail}
+    {kicksink   kicksink    whole  ib      kick         vss      a  rail}
+    {sinkp      sink        whole  ib      oap          vss      a  rail}
+    {cmtails    cmtail      whole  ib      cmtailsense  vss      a  rail}
+    {bias       bias        whole  ib      ib           vss      a  rail}
+    {tail       tail        whole  ib      tail         vss      a  rail}
+    {cmtailr    cmtail      whole  ib      cmtailref    vss      a  rail}
+    {sinkn      sink        whole  ib      oan          vss      a  rail}
+    {aidn       aid         whole  kick    driven       vss      a  rail}
+    {pdinvn     pdinvn      whole  pd      pdb          vss      a  rail}
+    {pdbias     pdn         whole  pd      ib           vss      a  rail}
+    {pdkick     pdn         whole  pd      kick         vss      a  rail}
+}
+set quad_x $ota_x
+ota_row n2 $quad_x {
+    {inpdum1    input       dummy}
+    {inpa       input       half   ainp    drivep       tail     b  b}
+    {inna       input       half   ainn    driven       tail     b  b}
+    {inpdum2    input       dummy}
+    2
+    {cmdum1     cmpair      dummy}
+    {cmsensea   cmpair      half   sense   cmgate       cmtailsense  b  a}
+    {cmrefa     cmpair      half   vcm     cmref        cmtailref    b  a}
+    {cmrefb     cmpair      half   vcm     cmref        cmtailref    b  a}
+    {cmsenseb   cmpair      half   sense   cmgate       cmtailsense  b  a}
+    {cmdum2     cmpair      dummy}
+    3
+    {zp         zero        whole  vdd     zerop        drivep   b  b}
+    {zn         zero        whole  vdd     zeron        driven   b  b}
+}
+ota_row n3 $quad_x {
+    {inndum1    input       dummy}
+    {innb       input       half   ainn    driven       tail     b  b}
+    {inpb       input       half   ainp    drivep       tail     b  b}
+    {inndum2    input       dummy}
+}
+ota_row p1 $ota_x {
+    {loaddum1   load        dummy}
+    {loadpa     load        half   cmgate  drivep       vdd      c  rail}
+    {loadna     load        half   cmgate  driven       vdd      c  rail}
+    {loadnb     load        half   cmgate  driven       vdd      c  rail}
+    {loadpb     load        half   cmgate  drivep       vdd      c  rail}
+    {loaddum2   load        dummy}
+    3
+    {diodedum1  diode       dummy}
+    {diodega    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodera    diode       half   cmref   cmref        vdd      c  rail}
+    {dioderb    diode       half   cmref   cmref        vdd      c  rail}
+    {diodegb    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodedum2  diode       dummy}
+    3
+    {kicksource kicksource  whole  cmref   kick         vdd      c  rail}
+    {pdinvp     pdp         whole  pd      pdb          vdd      c  rail}
+    {pdgate     pdp         whole  pdb     cmgate       vdd      c  rail}
+    {pdref      pdp         whole  pdb     cmref        vdd      c  rail}
+    {pddrivep   pdp         whole  pdb     drivep       vdd      c  rail}
+    {pddriven   pdp         whole  pdb     driven       vdd      c  rail}
+    {outp       out         whole  drivep  oap          vdd      c  rail}
+    {outn       out         whole  driven  oan          vdd      c  rail}
+}
+
+# ---------------------------------------------------------------- op-amp crossings
+# Nets used in two channels meet on metal4 in a strip east of the rows.
+
+set zone_x [expr {max($row_east(n1), $row_east(n2), $row_east(p1)) + 1.0}]
+set crossing_nets {tail drivep driven kick pd pdb oap oan cmgate cmref vdd}
+set index 0
+foreach net $crossing_nets {
+    set x [expr {$zone_x + 1.6 * $index}]
+    set ends {}
+    foreach channel {a b c} {
+        if {[info exists track_span($channel,$net)]} {
+            set y [track $channel $net $x]
+            via_stack 2 4 $x $y
+            lappend ends $y
+        }
+    }
+    if {$net eq "vdd"} {
+        via_stack 1 4 $x [expr {$row_rail(p1) - 0.1}]
+        lappend ends $row_rail(p1)
+    }
+    set ends [lsort -real $ends]
+    vwire metal4 $x [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends end] + 0.25}] 1.0
+    incr index
+}
+
+# ---------------------------------------------------------------- op-amp passives
+# Sense resistors as two arrays of units joined end to end, then the
+# nulling and degeneration resistors, then the MIM column. The leads to the
+# MIMs meet them from the west, away from each bottom plate's metal4 edge.
+
+set passive_x [expr {$zone_x + 1.6 * [llength $crossing_nets] + 2.0}]
+set passive_y -126
+set lead_step 1.6
+
+proc resistor_end {name unit end} {
+    global dev
+    lassign $dev($name) x1 y1 x2 y2
+    set count [expr {round(($x2 - $x1 - 0.66) / 0.83)}]
+    set x [expr {($x1 + $x2) / 2.0 + ($unit - ($count - 1) / 2.0) * 0.83}]
+    set offset [expr {($y2 - $y1) / 2.0 - 1.645}]
+    set y [expr {($y1 + $y2) / 2.0 + ($end eq "top" ? $offset : -$offset)}]
+    return [list $x $y]
+}
+
+foreach {name x} [list rsensep $passive_x rsensen [expr {$passive_x + 7}]] {
+    place_device $name res_high_po_0p35 $x $passive_y l $rsense_length nx $rsense_units viagb 100
+    for {set unit 0} {$unit < $rsense_units - 1} {incr unit} {
+        set end [expr {$unit % 2 ? "bottom" : "top"}]
+        lassign [resistor_end $name $unit $end] xa y
+        lassign [resistor_end $name [expr {$unit + 1}] $end] xb y
+        paint_rect metal1 [expr {$xa - 0.125}] [expr {$y - 0.4}] [expr {$xb + 0.125}] [expr {$y + 0.4}]
+    }
+}
+foreach {name length top bottom} {
+    rzp     rz_length     {b zerop}        {a drivep}
+    rzn     rz_length     {b zeron}        {a driven}
+    rdegen  rdegen_length {a cmtailsense}  {a cmtailref}
+} {
+    set x [expr {$passive_x + 14 + 3 * [lsearch {rzp rzn rdegen} $name]}]
+    place_device $name res_high_po_0p35 $x $passive_y l [set $length] viagb 100
+    foreach {end side target} [list top 0.7 $top bottom -0.7 $bottom] {
+        lassign [resistor_end $name 0 $end] x y
+        set riser [expr {$x + $side}]
+        hwire metal1 $y $x $riser 0.3
+        via_stack 1 3 $riser $y
+        set target_y [track {*}$target $riser]
+        vwire metal3 $riser $y $target_y 0.3
+        put_via via2 $riser $target_y
+    }
+}
+
+set mim_x [expr {$passive_x + 35}]
+set mim_y $passive_y
+foreach {name side} {ccp comp_side ccn comp_side csensep sense_side csensen sense_side} {
+    place_device $name cap_mim_m3_1 $mim_x $mim_y w [set $side] l [set $side]
+    set mim_bottom($name) $mim_y
+    set mim_y [expr {$mim_y + [set $side] + 2.4}]
+}
+
+# lead strip between the resistors and the MIMs, west to east
+set index 0
+foreach net {outp outn oap oan zerop zeron sense} {
+    set lead($net) [expr {$passive_x + 23 + $lead_step * $index}]
+    incr index
+}
+proc mim_lead {net name plate height} {
+    global lead mim_bottom mim_x
+    set y [expr {$mim_bottom($name) + $height}]
+    if {$plate eq "bottom"} {
+        hwire metal3 $y $lead($net) [expr {$mim_x + 0.6}] 1.0
+        put_via via3 $lead($net) $y
+    } else {
+        hwire metal4 $y $lead($net) [expr {$mim_x + 2.0}] 1.0
+    }
+    return $y
+}
+set lead_ends(oap)   [list [mim_lead oap   ccp     bottom 6]]
+set lead_ends(zerop) [list [mim_lead zerop ccp     top    20]]
+set lead_ends(oan)   [list [mim_lead oan   ccn     bottom 6]]
+set lead_ends(zeron) [list [mim_lead zeron ccn     top    20]]
+set lead_ends(outp)  [list [mim_lead outp  csensep bottom 3]]
+set lead_ends(sense) [list [mim_lead sense csensep top    8]]
+set lead_ends(outn)  [list [mim_lead outn  csensen bottom 3]]
+lappend lead_ends(sense) [mim_lead sense csensen top 8]
+
+# channel tracks carried east onto the leads
+foreach {channel net} {a oap a oan b zerop b zeron b sense} {
+    set y [track $channel $net $lead($net)]
+    via_stack 2 4 $lead($net) $y
+    lappend lead_ends($net) $y
+}
+
+# sense resistor ends
+lassign [resistor_end rsensep 0 bottom] x y
+set senp_y [expr {$y - 0.55}]
+put_via via1 $x $senp_y
+hwire metal2 $senp_y $x $lead(outp) 0.3
+via_stack 2 4 $lead(outp) $senp_y
+lappend lead_ends(outp) $senp_y
+lassign [resistor_end rsensen 0 bottom] x y
+set senn_y [expr {$y + 0.65}]
+put_via via1 $x $senn_y
+hwire metal2 $senn_y $x $lead(outn) 0.3
+via_stack 2 4 $lead(outn) $senn_y
+lappend lead_ends(outn) $senn_y
+lassign [resistor_end rsensep [expr {$rsense_units - 1}] top] xa y
+put_via via1 $xa $y
+lassign [resistor_end rsensen [expr {$rsense_units - 1}] top] xb y
+put_via via1 $xb $y
+hwire metal2 $y $xa $lead(sense) 0.3
+via_stack 2 4 $lead(sense) $y
+lappend lead_ends(sense) $y
+
+# integrator outputs from the array: outp down its bar, outn over on metal4
+set drop_y -8.5
+paint_rect metal3 $bar_x [expr {$drop_y - 0.5}] [expr {$bar_x + 2.5}] $row_y(1)
+hwire metal3 $drop_y $lead(outp) [expr {$bar_x + 2.5}] 1.0
+put_via via3 $lead(outp) $drop_y
+lappend lead_ends(outp) $drop_y
+set outn_x [expr {$bar_x + 5.0}]
+set outn_y [expr {[channel_floor 2] + 5}]
+put_via via3 [expr {9 * $column_pitch + 25}] $outn_y
+hwire metal4 $outn_y [expr {9 * $column_pitch + 25}] $outn_x 1.0
+set drop_n -12.0
+vwire metal4 $outn_x $drop_n $outn_y 1.0
+put_via via3 $outn_x $drop_n
+hwire metal3 $drop_n $lead(outn) $outn_x 1.0
+put_via via3 $lead(outn) $drop_n
+lappend lead_ends(outn) $drop_n
+
+foreach net [array names lead] {
+    set ends [lsort -real $lead_ends($net)]
+    vwire metal4 $lead($net) [expr {[lindex $ends 0] - 0.5}] [expr {[lindex $ends end] + 0.5}] 1.0
+}
+
+# ---------------------------------------------------------------- op-amp tracks and rails
+foreach key [array names track_span] {
+    lassign [split $key ,] channel net
+    set xs [lsort -real $track_span($key)]
+    hwire metal2 $track_at($key) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.3
+}
+
+set vss_x [expr {$ota_x - 3}]
+set vdd_x [expr {$ota_x - 5}]
+foreach row {n1 n2 n3} {
+    set east [expr {$row eq "n1" ? $passive_x - 1 : $row_east($row)}]
+    hwire metal1 $row_rail($row) $vss_x $east 0.3
+    via_stack 1 3 $vss_x $row_rail($row)
+}
+vwire metal3 $vss_x $row_rail(n1) $row_rail(n3) 1.0
+hwire metal1 $row_rail(p1) $vdd_x [expr {$zone_x + 1.6 * [llength $crossing_nets]}] 0.3
+lassign $dev(outn) x1 y1 x2 y2
+paint_rect nwell [expr {$ota_x - 0.3}] [expr {$row_rail(p1) - 10.0}] [expr {$x2 + 0.3}] [expr {$row_rail(p1) + 0.3}]
+via_stack 1 3 $vdd_x $row_rail(p1)
+
+# passive rings onto the n1 rail
+hwire metal1 $passive_y [expr {$passive_x - 1}] [expr {$passive_x + 22}] 0.3
+vwire metal2 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}] $row_rail(n1) 0.3
+put_via via1 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}]
+put_via via1 [expr {$passive_x - 1}] $row_rail(n1)
+
+# supplies to the straps
+hwire metal3 $row_rail(n1) $strap_vss $vss_x 1.5
+put_via via2 $strap_vss $row_rail(n1)
+hwire metal3 $row_rail(p1) $strap_vdd $vdd_x 1.5
+put_via via2 $strap_vdd $row_rail(p1)
 
 # ---------------------------------------------------------------- ports
 set cc_first_gap [expr {$bank_x + $cc_side + 2.5}]
@@ -408,6 +813,9 @@ label_port outp metal3 [expr {$bar_x + 1.25}] [expr {$array_north / 2.0}]
 label_port outn metal3 [expr {9 * $column_pitch + 10}] [expr {[channel_floor 2] + 5}]
 label_port cpp  metal3 $cc_first_gap [expr {$bank_y(ccp) + $pmos_top + 12}]
 label_port cpn  metal3 $cc_first_gap [expr {$bank_y(ccn) + $pmos_top + 12}]
+foreach {channel net} {a ib a pd b vcm b ainp b ainn a oap a oan} {
+    label_port $net metal2 [lindex [lsort -real $track_span($channel,$net)] 0] $track_at($channel,$net)
+}
 
 # ---------------------------------------------------------------- output
 foreach n {ccp_inv1n ccp_inv1p ccp_s1n ccp_s1p} { puts "MOSP $n $mosp($n) $dev($n)" }
