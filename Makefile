@@ -85,3 +85,16 @@ signoff: netlists values
 
 clean:
 	rm -rf build spec
+
+# ---------------------------------------------------------------- layout
+# INT1 is drawn by a Magic script, which clears build/layout and writes the
+# GDS and the .mag file of every cell in it.
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/aaf_int1.gds
+
+build/layout/aaf_int1.gds: layout/aaf_int1.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/aaf_int1.tcl < /dev/null
+	@test -s $@ || { echo "error: no layout written to $@"; exit 1; }

@@ -86,6 +86,15 @@ proc via_stack {from to x y} {
     }
 }
 
+# Substrate tap ring on vss, drawn as four sides
+proc tap_ring {x1 y1 x2 y2} {
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        foreach {layer grow} {psubdiff 0.3 psubdiffcont 0.085 locali 0.165 mcon 0.085 metal1 0.165} {
+            paint_rect $layer [expr {$xa - $grow}] [expr {$ya - $grow}] [expr {$xb + $grow}] [expr {$yb + $grow}]
+        }
+    }
+}
+
 proc label_port {name layer x y} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $name c $layer
@@ -789,6 +798,11 @@ hwire metal1 $row_rail(p1) $vdd_x [expr {$zone_x + 1.6 * [llength $crossing_nets
 lassign $dev(outn) x1 y1 x2 y2
 paint_rect nwell [expr {$ota_x - 0.3}] [expr {$row_rail(p1) - 10.0}] [expr {$x2 + 0.3}] [expr {$row_rail(p1) + 0.3}]
 via_stack 1 3 $vdd_x $row_rail(p1)
+
+# guard ring around the op-amp, tied to the n1 rail
+set ring_x [expr {$ota_x - 7}]
+tap_ring $ring_x [expr {$passive_y - 2}] [expr {$mim_x + $comp_side + 4}] [expr {$row_rail(p1) + 1.5}]
+hwire metal1 $row_rail(n1) $ring_x $vss_x 0.3
 
 # passive rings onto the n1 rail
 hwire metal1 $passive_y [expr {$passive_x - 1}] [expr {$passive_x + 22}] 0.3
