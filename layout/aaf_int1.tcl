@@ -436,8 +436,10 @@ vwire metal2 $strap_rng 5 $array_north 0.5
 # Four rows with routing channels between them. A row's rail (the ring side
 # of each device) lies on one edge and its gates face its channel. Matched
 # devices are drawn as halves with dummies at the ends of their group: the
-# input pair is a common-centroid quad over rows n2 and n3, and the loads,
-# the CMFB pair and its diode loads are interdigitated.
+# input pair is a common-centroid quad over rows n2 and n3, and the loads
+# and the CMFB pair are interdigitated. A half keeps the finger width of the
+# whole, because the kit picks its model bin by finger width; the CMFB diode
+# loads have one finger, so they stay whole, side by side between dummies.
 
 set ota_x         75
 set device_gap    2.4
@@ -608,10 +610,8 @@ ota_row p1 $ota_x {
     {loaddum2   load        dummy}
     3
     {diodedum1  diode       dummy}
-    {diodega    diode       half   cmgate  cmgate       vdd      c  rail}
-    {diodera    diode       half   cmref   cmref        vdd      c  rail}
-    {dioderb    diode       half   cmref   cmref        vdd      c  rail}
-    {diodegb    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodeg     diode       whole  cmgate  cmgate       vdd      c  rail}
+    {dioder     diode       whole  cmref   cmref        vdd      c  rail}
     {diodedum2  diode       dummy}
     3
     {kicksource kicksource  whole  cmref   kick         vdd      c  rail}

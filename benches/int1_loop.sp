@@ -1,0 +1,128 @@
+INT1 loop gains in both ranges with its real loads
+* ----------------------------------------------------------------------------
+* int1_loop.sp          DM and CM loop gain of the drawn INT1
+* ----------------------------------------------------------------------------
+
+* aaf_int1 is instantiated by name, so the drawn cell runs from its
+* extraction. The DM loop is broken between the virtual grounds and the
+* op-amp inputs, the CM loop between the op-amp outputs and the integrator
+* outputs, which the CMFB senses. Both use Tian's method. Every far end of a
+* summing resistor or coupling bank is held at an AC ground.
+
+.include ../spice/aaf_passives.spice
+.include ../build/netlist/aaf_bank.spice
+.include ../build/netlist/aaf_bias.spice
+
+* ---------------------------------------------------------------- controls
+.param rngv = 1
+.param dmv  = 0
+.param dmi  = 0
+.param cmv  = 0
+.param cmi  = 0
+
+* ---------------------------------------------------------------- supplies and references
+vsup   vdd   0      {vdd}
+vcmsrc vcms  0      {vdd/2}
+rvcm   vcms  vcm    10k
+vag    ag    0      {vdd/2}
+iib    vdd   ibias  2u
+rib    vdd   ibias  100meg
+vrng   rngs  0      {rngv*vdd}
+rrng   rngs  rng    1k
+vpd    pd    0      0
+xbias  vdd 0 ibias pd ib1 ib2 ib3  aaf_bias
+
+* ---------------------------------------------------------------- INT1
+xint1  vdd 0 ib1 pd vcm rng vg1p vg1m a1p a1m o1p o1n y1p y1n ag ag  aaf_int1
+
+* breaks
+v1dp   a1p   vg1p   dc 0 ac {dmv}
+v1dm   a1m   vg1m   dc 0 ac {-dmv}
+i1dp   a1p   0      dc 0 ac {dmi}
+i1dm   a1m   0      dc 0 ac {-dmi}
+v1cp   y1p   o1p    dc 0 ac {cmv}
+v1cn   y1n   o1n    dc 0 ac {cmv}
+i1cp   y1p   0      dc 0 ac {cmi}
+i1cn   y1n   0      dc 0 ac {cmi}
+
+* inputs: source, own feedback, y2
+r1sp   ag    s1inp  5k
+r1sn   ag    s1inn  5k
+c1wp   s1inp 0      20f
+c1wn   s1inn 0      20f
+x1rip  s1inp vg1p 0  aaf_rin
+x1rin  s1inn vg1m 0  aaf_rin
+x1r11p y1p   vg1m 0  aaf_r11
+x1r11n y1n   vg1p 0  aaf_r11
+x1r12p ag    vg1m 0  aaf_r12
+x1r12n ag    vg1p 0  aaf_r12
+
+* loads: R21 into INT2, INT3's coupling bank
+x1r21p y1p   ag   0  aaf_r21
+x1r21n y1n   ag   0  aaf_r21
+x1kp   vdd 0 rng y1p ag  aaf_cc31
+x1kn   vdd 0 rng y1n ag  aaf_cc31
+
+.nodeset v(y1p)={vdd/2} v(y1n)={vdd/2} v(vg1p)={vdd/2} v(vg1m)={vdd/2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* rng 0 is the 10 kHz range, rng 1 the 40 kHz range
+foreach rv 0 1
+  alterparam rngv = $rv
+
+* ---------------------------------------------------------------- operating point
+* The post script fails the run unless both outputs sit within 20 mV of
+* vcm, so that no loop is measured around the state latched at vss.
+  alterparam dmv = 0
+  alterparam dmi = 0
+  alterparam cmv = 0
+  alterparam cmi = 0
+  reset
+  op
+  let op_vcm = v(vcm)
+  let op_y1p = v(y1p)
+  let op_y1n = v(y1n)
+  wrdata stab_rng{$rv}_op.dat op_vcm op_y1p op_y1n
+
+* ---------------------------------------------------------------- DM, voltage injection
+  alterparam dmv = 1
+  reset
+  ac dec 40 1k 1g
+  let d1 = (v(a1p) - v(a1m))/2
+  let b1 = (i(v1dp) - i(v1dm))/2
+  wrdata stab_rng{$rv}_dm_v.dat b1 d1
+
+* ---------------------------------------------------------------- DM, current injection
+  alterparam dmv = 0
+  alterparam dmi = 1
+  reset
+  ac dec 40 1k 1g
+  let c1 = (v(a1p) - v(a1m))/2
+  let a1 = (i(v1dp) - i(v1dm))/2
+  wrdata stab_rng{$rv}_dm_i.dat a1 c1
+
+* ---------------------------------------------------------------- CM, voltage injection
+  alterparam dmi = 0
+  alterparam cmv = 1
+  reset
+  ac dec 40 1k 1g
+  let d1 = (v(y1p) + v(y1n))/2
+  let b1 = (i(v1cp) + i(v1cn))/2
+  wrdata stab_rng{$rv}_cm_v.dat b1 d1
+
+* ---------------------------------------------------------------- CM, current injection
+  alterparam cmv = 0
+  alterparam cmi = 1
+  reset
+  ac dec 40 1k 1g
+  let c1 = (v(y1p) + v(y1n))/2
+  let a1 = (i(v1cp) + i(v1cn))/2
+  wrdata stab_rng{$rv}_cm_i.dat a1 c1
+end
+.endc
+
+.end
