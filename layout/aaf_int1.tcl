@@ -12,31 +12,35 @@ set cc_unit       10.5366
 
 # Op-amp, from aaf_ota: kit device, total width, length and fingers
 array set ota_size {
-    bias        {nfet_01v8   8     4     1}
-    tail        {nfet_01v8   24    4     3}
-    cmtail      {nfet_01v8   4.3   4     1}
-    sink        {nfet_01v8   64    4     8}
-    input       {nfet_01v8   96    2     8}
-    zero        {nfet_01v8   0.84  1     1}
-    cmpair      {nfet_01v8   12    1     2}
-    kicksink    {nfet_01v8   3.6   4     1}
-    aid         {nfet_01v8   0.42  4     1}
-    pdinvn      {nfet_01v8   0.5   0.15  1}
-    pdn         {nfet_01v8   1     0.15  1}
-    load        {pfet_01v8   16    2     2}
-    out         {pfet_01v8   60    0.35  12}
-    diode       {pfet_01v8   4.95  2     1}
-    kicksource  {pfet_01v8   2.5   2     1}
-    pdp         {pfet_01v8   1     0.15  1}
+    input       {nfet_01v8_lvt  96    2     8}
+    tail        {nfet_01v8      24    3     2}
+    sink        {nfet_01v8      96    3     8}
+    bias        {nfet_01v8      12    3     1}
+    cmpair      {nfet_01v8_lvt  48    2     4}
+    cmtail      {nfet_01v8      24    3     2}
+    null        {nfet_01v8_lvt  14    0.5   2}
+    nulldiode   {nfet_01v8_lvt  8     0.5   1}
+    nullsink    {nfet_01v8      24    3     2}
+    kicksink    {nfet_01v8      18    3     1}
+    aid         {nfet_01v8      0.42  4     1}
+    pdinvn      {nfet_01v8      0.5   0.15  1}
+    pdn         {nfet_01v8      1     0.15  1}
+    load        {pfet_01v8      20    2.5   2}
+    diode       {pfet_01v8      20    2.5   2}
+    kicksource  {pfet_01v8      20    2.5   2}
+    nullsource  {pfet_01v8      20    2.5   2}
+    replica     {pfet_01v8      7.5   0.35  1}
+    out         {pfet_01v8      60    0.35  8}
+    pdp         {pfet_01v8      1     0.15  1}
 }
-set rz_length      13
-set rdegen_length  15
 set rsense_length  100
 set rsense_units   5
-set comp_side      30
-set sense_side     12
+set comp_side      23.5
+set sense_side     16
 
 # ---------------------------------------------------------------- drawing helpers
+# The kit's generators call Magic commands such as snap and move, so no
+# helper below may take the name of one.
 
 proc on_grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -114,20 +118,20 @@ proc place_device {name type x y args} {
 
 # MOSFET terminals, from the generator's finger pitch of l + 0.29
 proc place_mos {name type x y w l nf args} {
-    global dev mosp
+    global dev mos_geometry
     lassign [place_device $name $type $x $y w $w l $l nf $nf {*}$args] x1 y1 x2 y2
-    set mosp($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $w $l $nf \
+    set mos_geometry($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $w $l $nf \
                          [expr {($y2 - $y1 - $w) / 2.0 - 0.51}]]
 }
 proc strip_x {name index} {
-    global mosp
-    lassign $mosp($name) cx cy w l nf
+    global mos_geometry
+    lassign $mos_geometry($name) cx cy w l nf
     return [expr {$cx + ($index - $nf / 2.0) * ($l + 0.29)}]
 }
-proc centre_y {name} { global mosp; return [lindex $mosp($name) 1] }
+proc centre_y {name} { global mos_geometry; return [lindex $mos_geometry($name) 1] }
 proc gate_y {name side} {
-    global mosp
-    lassign $mosp($name) cx cy w l nf offset
+    global mos_geometry
+    lassign $mos_geometry($name) cx cy w l nf offset
     set reach [expr {$w / 2.0 + $offset}]
     return [expr {$side eq "n" ? $cy + $reach : $cy - $reach}]
 }
@@ -187,7 +191,6 @@ proc switch_block {bank x0 y0 bus_east} {
         set pname ${bank}_${role}p
         set nname ${bank}_${role}n
         set ph [expr {$pw + 1.66}]
-        set nh [expr {$nw + 1.57}]
         place_mos $nname $ntype [expr {$cx - 0.79}] $y0 $nw $nl 1 viagb 100
         set pwidth [expr {$pl > 0.2 ? 1.78 : 1.58}]
         place_mos $pname $ptype [expr {$cx - $pwidth / 2.0}] [expr {$vdd_y - $ph}] $pw $pl 1 viagt 100
@@ -447,9 +450,9 @@ set track_step    0.8
 
 # channel: y of its first track, direction of the rest, nets in order
 set channels_ota {
-    c {-24.66 -1 {cmgate cmref pdb pd drivep driven kick oap oan}}
-    b {-47.07 -1 {ainp ainn tail drivep driven vdd zerop zeron sense vcm cmgate cmref}}
-    a {-71.87 -1 {ib kick pd pdb tail drivep driven oap oan cmtailsense cmtailref}}
+    c {-26.66 -1 {cmgate cmref pdb pd drivep driven kick oap oan zgate rep}}
+    b {-50.57 -1 {ainp ainn tail drivep driven zgate zerop zeron sense vcm cmgate cmref}}
+    a {-75.37 -1 {ib kick pd pdb tail drivep driven oap oan cmtail rep zgate}}
 }
 foreach {channel first step nets} [join $channels_ota] {
     set index 0
@@ -465,7 +468,7 @@ proc track {channel net x} {
 }
 
 # row: rail y, rail net, side of the rail, channel
-array set row_rail    {p1 -14.0  n3 -32.5  n2 -70.87  n1 -90.87}
+array set row_rail    {p1 -14.0  n3 -36.0  n2 -74.37  n1 -105.17}
 array set row_net     {p1 vdd    n3 vss    n2 vss     n1 vss}
 array set row_bottom  {p1 0      n3 0      n2 1       n1 1}
 array set row_channel {p1 c      n3 b      n2 b       n1 a}
@@ -479,10 +482,10 @@ proc ota_piece {row name key share x {gate ""} {drain ""} {source ""} {drain_to 
         set width [expr {$width / 2.0}]
         if {$fingers > 1} {set fingers [expr {$fingers / 2}]}
     } elseif {$share eq "dummy"} {
-        set width [expr {$width / $fingers}]
+        set width [expr {double($width) / $fingers}]
         set fingers 1
     }
-    set finger [expr {$width / $fingers}]
+    set finger [expr {double($width) / $fingers}]
     set height [expr {$finger + ([string match p* $type] ? 1.66 : 1.57)}]
     set bottom $row_bottom($row)
     set y [expr {$bottom ? $row_rail($row) : $row_rail($row) - $height}]
@@ -568,15 +571,16 @@ ota_row n1 $ota_x {
     {aidp       aid         whole  kick    drivep       vss      a  rail}
     {kicksink   kicksink    whole  ib      kick         vss      a  rail}
     {sinkp      sink        whole  ib      oap          vss      a  rail}
-    {cmtails    cmtail      whole  ib      cmtailsense  vss      a  rail}
     {bias       bias        whole  ib      ib           vss      a  rail}
     {tail       tail        whole  ib      tail         vss      a  rail}
-    {cmtailr    cmtail      whole  ib      cmtailref    vss      a  rail}
+    {cmtail     cmtail      whole  ib      cmtail       vss      a  rail}
+    {nullsink   nullsink    whole  ib      rep          vss      a  rail}
     {sinkn      sink        whole  ib      oan          vss      a  rail}
     {aidn       aid         whole  kick    driven       vss      a  rail}
     {pdinvn     pdinvn      whole  pd      pdb          vss      a  rail}
     {pdbias     pdn         whole  pd      ib           vss      a  rail}
     {pdkick     pdn         whole  pd      kick         vss      a  rail}
+    {pdnull     pdn         whole  pd      zgate        vss      a  rail}
 }
 set quad_x $ota_x
 ota_row n2 $quad_x {
@@ -586,14 +590,15 @@ ota_row n2 $quad_x {
     {inpdum2    input       dummy}
     2
     {cmdum1     cmpair      dummy}
-    {cmsensea   cmpair      half   sense   cmgate       cmtailsense  b  a}
-    {cmrefa     cmpair      half   vcm     cmref        cmtailref    b  a}
-    {cmrefb     cmpair      half   vcm     cmref        cmtailref    b  a}
-    {cmsenseb   cmpair      half   sense   cmgate       cmtailsense  b  a}
+    {cmsensea   cmpair      half   sense   cmgate       cmtail   b  a}
+    {cmrefa     cmpair      half   vcm     cmref        cmtail   b  a}
+    {cmrefb     cmpair      half   vcm     cmref        cmtail   b  a}
+    {cmsenseb   cmpair      half   sense   cmgate       cmtail   b  a}
     {cmdum2     cmpair      dummy}
-    3
-    {zp         zero        whole  vdd     zerop        drivep   b  b}
-    {zn         zero        whole  vdd     zeron        driven   b  b}
+    2
+    {nullp      null        whole  zgate   drivep       zerop    b  b}
+    {nulln      null        whole  zgate   driven       zeron    b  b}
+    {nulldiode  nulldiode   whole  zgate   zgate        rep      b  a}
 }
 ota_row n3 $quad_x {
     {inndum1    input       dummy}
@@ -608,13 +613,17 @@ ota_row p1 $ota_x {
     {loadnb     load        half   cmgate  driven       vdd      c  rail}
     {loadpb     load        half   cmgate  drivep       vdd      c  rail}
     {loaddum2   load        dummy}
-    3
+    2
     {diodedum1  diode       dummy}
-    {diodeg     diode       whole  cmgate  cmgate       vdd      c  rail}
-    {dioder     diode       whole  cmref   cmref        vdd      c  rail}
+    {diodega    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodera    diode       half   cmref   cmref        vdd      c  rail}
+    {dioderb    diode       half   cmref   cmref        vdd      c  rail}
+    {diodegb    diode       half   cmgate  cmgate       vdd      c  rail}
     {diodedum2  diode       dummy}
-    3
+    2
     {kicksource kicksource  whole  cmref   kick         vdd      c  rail}
+    {nullsource nullsource  whole  cmref   zgate        vdd      c  rail}
+    {replica    replica     whole  rep     rep          vdd      c  rail}
     {pdinvp     pdp         whole  pd      pdb          vdd      c  rail}
     {pdgate     pdp         whole  pdb     cmgate       vdd      c  rail}
     {pdref      pdp         whole  pdb     cmref        vdd      c  rail}
@@ -628,7 +637,7 @@ ota_row p1 $ota_x {
 # Nets used in two channels meet on metal4 in a strip east of the rows.
 
 set zone_x [expr {max($row_east(n1), $row_east(n2), $row_east(p1)) + 1.0}]
-set crossing_nets {tail drivep driven kick pd pdb oap oan cmgate cmref vdd}
+set crossing_nets {tail drivep driven kick pd pdb oap oan cmgate cmref zgate rep}
 set index 0
 foreach net $crossing_nets {
     set x [expr {$zone_x + 1.6 * $index}]
@@ -640,19 +649,16 @@ foreach net $crossing_nets {
             lappend ends $y
         }
     }
-    if {$net eq "vdd"} {
-        via_stack 1 4 $x [expr {$row_rail(p1) - 0.1}]
-        lappend ends $row_rail(p1)
-    }
     set ends [lsort -real $ends]
     vwire metal4 $x [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends end] + 0.25}] 1.0
     incr index
 }
 
 # ---------------------------------------------------------------- op-amp passives
-# Sense resistors as two arrays of units joined end to end, then the
-# nulling and degeneration resistors, then the MIM column. The leads to the
-# MIMs meet them from the west, away from each bottom plate's metal4 edge.
+# Sense resistors as two arrays of units joined end to end, then a strip of
+# leads, then the MIM column. The leads meet each MIM from the west, away
+# from its bottom plate's metal4 edge, and the second unit of each
+# compensation pair takes its top plate over the north edge of the first.
 
 set passive_x [expr {$zone_x + 1.6 * [llength $crossing_nets] + 2.0}]
 set passive_y -126
@@ -677,36 +683,30 @@ foreach {name x} [list rsensep $passive_x rsensen [expr {$passive_x + 7}]] {
         paint_rect metal1 [expr {$xa - 0.125}] [expr {$y - 0.4}] [expr {$xb + 0.125}] [expr {$y + 0.4}]
     }
 }
-foreach {name length top bottom} {
-    rzp     rz_length     {b zerop}        {a drivep}
-    rzn     rz_length     {b zeron}        {a driven}
-    rdegen  rdegen_length {a cmtailsense}  {a cmtailref}
-} {
-    set x [expr {$passive_x + 14 + 3 * [lsearch {rzp rzn rdegen} $name]}]
-    place_device $name res_high_po_0p35 $x $passive_y l [set $length] viagb 100
-    foreach {end side target} [list top 0.7 $top bottom -0.7 $bottom] {
-        lassign [resistor_end $name 0 $end] x y
-        set riser [expr {$x + $side}]
-        hwire metal1 $y $x $riser 0.3
-        via_stack 1 3 $riser $y
-        set target_y [track {*}$target $riser]
-        vwire metal3 $riser $y $target_y 0.3
-        put_via via2 $riser $target_y
-    }
-}
 
-set mim_x [expr {$passive_x + 35}]
+set mim_x [expr {$passive_x + 26}]
 set mim_y $passive_y
 foreach {name side} {ccp comp_side ccn comp_side csensep sense_side csensen sense_side} {
-    place_device $name cap_mim_m3_1 $mim_x $mim_y w [set $side] l [set $side]
+    set size [set $side]
+    place_device $name cap_mim_m3_1 $mim_x $mim_y w $size l $size
     set mim_bottom($name) $mim_y
-    set mim_y [expr {$mim_y + [set $side] + 2.4}]
+    if {$side eq "comp_side"} {
+        set second_x [expr {$mim_x + $size + 3.0}]
+        place_device ${name}2 cap_mim_m3_1 $second_x $mim_y w $size l $size
+        paint_rect metal3 [expr {$mim_x + $size + 1.86}] $mim_y $second_x [expr {$mim_y + $size + 0.4}]
+        set bridge_y [expr {$mim_y + $size + 1.4}]
+        foreach x [list [expr {$mim_x + $size / 2.0}] [expr {$second_x + $size / 2.0}]] {
+            vwire metal4 $x [expr {$mim_y + $size - 1.0}] [expr {$bridge_y + 0.4}] 0.8
+        }
+        hwire metal4 $bridge_y [expr {$mim_x + $size / 2.0 - 0.4}] [expr {$second_x + $size / 2.0 + 0.4}] 0.8
+    }
+    set mim_y [expr {$mim_y + $size + 2.4}]
 }
 
 # lead strip between the resistors and the MIMs, west to east
 set index 0
 foreach net {outp outn oap oan zerop zeron sense} {
-    set lead($net) [expr {$passive_x + 23 + $lead_step * $index}]
+    set lead($net) [expr {$passive_x + 14 + $lead_step * $index}]
     incr index
 }
 proc mim_lead {net name plate height} {
@@ -720,14 +720,14 @@ proc mim_lead {net name plate height} {
     }
     return $y
 }
-set lead_ends(oap)   [list [mim_lead oap   ccp     bottom 6]]
-set lead_ends(zerop) [list [mim_lead zerop ccp     top    20]]
-set lead_ends(oan)   [list [mim_lead oan   ccn     bottom 6]]
-set lead_ends(zeron) [list [mim_lead zeron ccn     top    20]]
+set lead_ends(oap)   [list [mim_lead oap   ccp     bottom 4]]
+set lead_ends(zerop) [list [mim_lead zerop ccp     top    18]]
+set lead_ends(oan)   [list [mim_lead oan   ccn     bottom 4]]
+set lead_ends(zeron) [list [mim_lead zeron ccn     top    18]]
 set lead_ends(outp)  [list [mim_lead outp  csensep bottom 3]]
-set lead_ends(sense) [list [mim_lead sense csensep top    8]]
+set lead_ends(sense) [list [mim_lead sense csensep top    11]]
 set lead_ends(outn)  [list [mim_lead outn  csensen bottom 3]]
-lappend lead_ends(sense) [mim_lead sense csensen top 8]
+lappend lead_ends(sense) [mim_lead sense csensen top 11]
 
 # channel tracks carried east onto the leads
 foreach {channel net} {a oap a oan b zerop b zeron b sense} {
@@ -801,11 +801,11 @@ via_stack 1 3 $vdd_x $row_rail(p1)
 
 # guard ring around the op-amp, tied to the n1 rail
 set ring_x [expr {$ota_x - 7}]
-tap_ring $ring_x [expr {$passive_y - 2}] [expr {$mim_x + $comp_side + 4}] [expr {$row_rail(p1) + 1.5}]
+tap_ring $ring_x [expr {$passive_y - 2}] [expr {$mim_x + 2 * $comp_side + 7}] [expr {$row_rail(p1) + 1.5}]
 hwire metal1 $row_rail(n1) $ring_x $vss_x 0.3
 
 # passive rings onto the n1 rail
-hwire metal1 $passive_y [expr {$passive_x - 1}] [expr {$passive_x + 22}] 0.3
+hwire metal1 $passive_y [expr {$passive_x - 1}] [expr {$passive_x + 12}] 0.3
 vwire metal2 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}] $row_rail(n1) 0.3
 put_via via1 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}]
 put_via via1 [expr {$passive_x - 1}] $row_rail(n1)
@@ -832,7 +832,6 @@ foreach {channel net} {a ib a pd b vcm b ainp b ainn a oap a oan} {
 }
 
 # ---------------------------------------------------------------- output
-foreach n {ccp_inv1n ccp_inv1p ccp_s1n ccp_s1p} { puts "MOSP $n $mosp($n) $dev($n)" }
 select top cell
 drc on
 drc check
@@ -840,7 +839,7 @@ drc catchup
 puts "drc_count = [drc list count total]"
 foreach {why boxes} [drc listall why] {
     puts "  $why ([llength $boxes])"
-    foreach b [lrange $boxes 0 40] { puts "    [lmap v $b {expr {$v / 200.0}}]" }
+    foreach b [lrange $boxes 0 4] { puts "    [lmap v $b {expr {$v / 200.0}}]" }
 }
 writeall force
 gds write aaf_int1.gds
