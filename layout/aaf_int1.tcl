@@ -163,7 +163,7 @@ set column_step   3.6
 set riser_offset  1.2
 set pmos_top      24.26
 array set gate_bus {selb_n 7.85 sel_n 8.75 rng 9.65 sel_p 10.55 selb_p 11.45}
-array set bank_bus {bot 1.25 top 2.15 unit3 3.55 unit2 4.45 unit1 5.35}
+array set bank_bus {top 1.25 bot 2.15 unit3 3.55 unit2 4.45 unit1 5.35}
 
 set switch_columns {
     {inv1  pfet_01v8     1  0.15 rng  nfet_01v8     0.5 0.15 rng  sel   vdd}
@@ -432,7 +432,7 @@ foreach y [list 1.0 [expr {$array_north - 1.0}]] {
     put_via via2 $strap_vss $y
 }
 vwire metal2 $strap_vdd -15 $array_north 2.0
-vwire metal2 $strap_vss -92 $array_north 2.0
+vwire metal2 $strap_vss 0 $array_north 2.0
 vwire metal2 $strap_rng 5 $array_north 0.5
 
 # ---------------------------------------------------------------- op-amp rows
@@ -811,6 +811,7 @@ put_via via1 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}]
 put_via via1 [expr {$passive_x - 1}] $row_rail(n1)
 
 # supplies to the straps
+vwire metal2 $strap_vss [expr {$row_rail(n1) - 1.0}] 0 2.0
 hwire metal3 $row_rail(n1) $strap_vss $vss_x 1.5
 put_via via2 $strap_vss $row_rail(n1)
 hwire metal3 $row_rail(p1) $strap_vdd $vdd_x 1.5
