@@ -467,9 +467,8 @@ proc track {channel net x} {
     return $track_at($channel,$net)
 }
 
-# row: rail y, rail net, side of the rail, channel
+# rail y, rail on the bottom edge, channel (p1 on vdd, the rest on vss)
 array set row_rail    {p1 -14.0  n3 -36.0  n2 -74.37  n1 -105.17}
-array set row_net     {p1 vdd    n3 vss    n2 vss     n1 vss}
 array set row_bottom  {p1 0      n3 0      n2 1       n1 1}
 array set row_channel {p1 c      n3 b      n2 b       n1 a}
 
@@ -582,8 +581,7 @@ ota_row n1 $ota_x {
     {pdkick     pdn         whole  pd      kick         vss      a  rail}
     {pdnull     pdn         whole  pd      zgate        vss      a  rail}
 }
-set quad_x $ota_x
-ota_row n2 $quad_x {
+ota_row n2 $ota_x {
     {inpdum1    input       dummy}
     {inpa       input       half   ainp    drivep       tail     b  b}
     {inna       input       half   ainn    driven       tail     b  b}
@@ -600,7 +598,7 @@ ota_row n2 $quad_x {
     {nulln      null        whole  zgate   driven       zeron    b  b}
     {nulldiode  nulldiode   whole  zgate   zgate        rep      b  a}
 }
-ota_row n3 $quad_x {
+ota_row n3 $ota_x {
     {inndum1    input       dummy}
     {innb       input       half   ainn    driven       tail     b  b}
     {inpb       input       half   ainp    drivep       tail     b  b}
