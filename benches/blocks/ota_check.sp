@@ -1,6 +1,6 @@
 * ==================================================================
 * ota_check.sp
-* aaf_ota alone: bias point, gain, loop margin, power-down
+* aaf_ota alone: bias point, headroom, gain, margin, power-down
 * ==================================================================
 
 .include build/netlist/aaf_ota.spice
@@ -88,6 +88,20 @@ echo "pd_supply_ua = $&pd_supply_ua"
 * The shared vdd also feeds three bias mirror branches of 5 uA each.
 let amp_supply_ua = (supply_ua - 20)/2
 echo "supply_ua = $&amp_supply_ua"
+
+* headroom of the tails
+let tail_headroom_mv = 1e3*(@m.xol.xmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xol.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+let cmtail_headroom_mv = 1e3*(@m.xol.xmcmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xol.xmcmtail.msky130_fd_pr__nfet_01v8[vdsat])
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "cmtail_headroom_mv = $&cmtail_headroom_mv"
+
+* nulling resistance against the second stage
+let gm2_us = 1e6*@m.xol.xmoutp.msky130_fd_pr__pfet_01v8[gm]
+let rz_kohm = 1e-3/@m.xol.xmzp.msky130_fd_pr__nfet_01v8[gds]
+let rz_gm2 = rz_kohm*gm2_us*1e-3
+echo "gm2_us = $&gm2_us"
+echo "rz_kohm = $&rz_kohm"
+echo "rz_gm2 = $&rz_gm2"
 
 ac dec 40 10 1g
 let gain = v(olp)-v(oln)
