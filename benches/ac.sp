@@ -4,9 +4,10 @@ Vetleap differential response in both ranges
 * ----------------------------------------------------------------------------
 
 .include aaf_fixture.spice
+.include aaf_nodeset.spice
 
-vinp   srcp  0  dc {vdd/2} ac 0.5
-vinn   srcn  0  dc {vdd/2} ac 0.5 180
+vinp   srcp  0  dc {vcm_level} ac 0.5
+vinn   srcn  0  dc {vcm_level} ac 0.5 180
 
 .control
 set num_threads=1

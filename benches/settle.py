@@ -7,23 +7,39 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, data_dir, print_figures, read_wrdata
+from measure import MeasureError, data_dir, print_figures, read_named
 
 CM_TOLERANCE = 10e-3
+START_DM_TOLERANCE = 10e-3
 DM_TOLERANCE = 0.5e-3
+START_LEVEL = 5e-3
+
+# ---------------------------------------------------------------- nodes
+VCM = "v(vcm)"
+OUTPUTS = (
+    (1,  "v(xdut.y1p)",  "v(xdut.y1n)"),
+    (2,  "v(xdut.y2p)",  "v(xdut.y2n)"),
+    (3,  "v(outp)",      "v(outn)"),
+)
+RAMP_NODES = (
+    "v(vdd)", "v(vcm)", "v(ibias)", "v(rng)", "v(pd)", "v(inp)", "v(inn)",
+    "v(xdut.vg1p)", "v(xdut.vg1m)", "v(xdut.vg2p)", "v(xdut.vg2m)", "v(xdut.vg3p)", "v(xdut.vg3m)",
+    "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", "v(outp)", "v(outn)",
+)
 
 # ---------------------------------------------------------------- records
-# Data file, columns, and the time the event ends (ramp top or pd release)
-CM_CASES = (
-    ("ramp_1us",           "startup_ramp_1us.dat",          1e-6),
-    ("ramp_100us",         "startup_ramp_100us.dat",        100e-6),
-    ("pd_pulse",           "startup_pd_pulse.dat",          22e-6),
-    ("pd_release_10k",     "startup_pd_release_rng0.dat",   20e-6),
-    ("pd_release_40k",     "startup_pd_release_rng1.dat",   20e-6),
+# Case, data file, the time the event ends (ramp top or pd release), whether
+# the run starts from zero (uic), and whether its differential input is zero
+CASES = (
+    ("ramp_1us",        "startup_ramp_1us.dat",         1e-6,   True,   True),
+    ("ramp_100us",      "startup_ramp_100us.dat",       100e-6, True,   True),
+    ("pd_pulse",        "startup_pd_pulse.dat",         22e-6,  False,  True),
+    ("pd_release_10k",  "startup_pd_release_rng0.dat",  20e-6,  False,  False),
+    ("pd_release_40k",  "startup_pd_release_rng1.dat",  20e-6,  False,  False),
 )
 RELEASE_CASES = (
-    ("10k",                "startup_pd_release_rng0.dat",   20e-6),
-    ("40k",                "startup_pd_release_rng1.dat",   20e-6),
+    ("10k",  "pd_release_10k"),
+    ("40k",  "pd_release_40k"),
 )
 RANGE_FILE = "startup_range.dat"
 RANGE_REFERENCE_FILE = "startup_range_reference.dat"
@@ -70,36 +86,80 @@ def worst_deviation(columns):
     return np.max(np.abs(np.vstack(columns)), axis=0)
 
 
+def start_level(nodes):
+    """Largest magnitude of any node at the first sample of a run from zero."""
+    return max(abs(float(values[0])) for values in nodes.values())
+
+
 # ----------------------------------------------------------------------------
 # Start-up bench
 # ----------------------------------------------------------------------------
 
 
+def read_case(folder, file, from_zero):
+    names = RAMP_NODES if from_zero else (VCM,) + tuple(name for _, p, n in OUTPUTS for name in (p, n))
+    return read_named(folder / file, "time", names)
+
+
 def startup_report(folder):
     report = {}
+    records = {}
+
+    # Runs from zero must start there, or a nodeset acted as an initial condition
+    levels = []
+    for name, file, start, from_zero, _ in CASES:
+        time, nodes = read_case(folder, file, from_zero)
+        records[name] = (time, nodes)
+        if from_zero:
+            level = start_level(nodes)
+            if level > START_LEVEL:
+                raise MeasureError(f"{file}: a node starts at {1e3 * level:.1f} mV, "
+                                   f"not within {1e3 * START_LEVEL:g} mV of 0")
+            levels.append(level)
+    report["start_level_mv"] = 1e3 * max(levels)
 
     # Common mode of all three integrators
-    for name, file, start in CM_CASES:
-        time, columns = read_wrdata(folder / file, "time", 3)
-        report[f"cm_settle_{name}_us"] = 1e6 * settle_time(time, worst_deviation(columns[:3]),
+    for name, _, start, _, _ in CASES:
+        time, nodes = records[name]
+        errors = [(nodes[p] + nodes[n]) / 2 - nodes[VCM] for _, p, n in OUTPUTS]
+        report[f"cm_settle_{name}_us"] = 1e6 * settle_time(time, worst_deviation(errors),
                                                            CM_TOLERANCE, start)
-    report["cm_settle_us"] = max(report[f"cm_settle_{name}_us"] for name, _, _ in CM_CASES)
+    report["cm_settle_us"] = max(report[f"cm_settle_{name}_us"] for name, *_ in CASES)
+
+    # Differential output of each integrator with no differential input
+    settled = []
+    for name, _, start, _, zero_input in CASES:
+        if not zero_input:
+            continue
+        time, nodes = records[name]
+        for integrator, p, n in OUTPUTS:
+            output = nodes[p] - nodes[n]
+            figure = 1e6 * settle_time(time, output - output[-1], START_DM_TOLERANCE, start)
+            report[f"dm_settle_{name}_int{integrator}_us"] = figure
+            settled.append(figure)
+    report["dm_settle_us"] = max(settled)
 
     # Differential output after a long power-down, against its final value
-    for name, file, start in RELEASE_CASES:
-        time, columns = read_wrdata(folder / file, "time", 4)
-        output = columns[3]
-        report[f"settle_pd_{name}_us"] = 1e6 * settle_time(time, output - output[-1],
-                                                           DM_TOLERANCE, start)
+    for range_name, name in RELEASE_CASES:
+        time, nodes = records[name]
+        start = next(case[2] for case in CASES if case[0] == name)
+        output = nodes[OUTPUTS[-1][1]] - nodes[OUTPUTS[-1][2]]
+        report[f"settle_pd_{range_name}_us"] = 1e6 * settle_time(time, output - output[-1],
+                                                                 DM_TOLERANCE, start)
 
     # Differential output after a range change, against the settled reference
-    time, (output,) = read_wrdata(folder / RANGE_FILE, "time", 1)
-    reference_time, (reference,) = read_wrdata(folder / RANGE_REFERENCE_FILE, "time", 1)
+    time, (output,) = _single(folder / RANGE_FILE)
+    reference_time, (reference,) = _single(folder / RANGE_REFERENCE_FILE)
     if reference_time[-1] < time[-1] * (1 - 1e-9) or reference_time[0] > time[0]:
         raise MeasureError("the reference run does not span the range-change run")
     error = output - np.interp(time, reference_time, reference)
     report["settle_range_us"] = 1e6 * settle_time(time, error, DM_TOLERANCE, RANGE_CHANGE)
     return report
+
+
+def _single(path):
+    time, columns = read_named(path, "time", ("vout",))
+    return time, (columns["vout"],)
 
 
 def main():

@@ -4,10 +4,11 @@ Vetleap distortion at 1 kHz in the 40 kHz range
 * ----------------------------------------------------------------------------
 
 .include aaf_fixture.spice
+.include aaf_nodeset.spice
 .option reltol=1e-4
 
-vinp   srcp  0  sin({vdd/2}  0.25 1k)
-vinn   srcn  0  sin({vdd/2} -0.25 1k)
+vinp   srcp  0  sin({vcm_level}  0.25 1k)
+vinn   srcn  0  sin({vcm_level} -0.25 1k)
 
 .control
 set num_threads=1

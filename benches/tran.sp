@@ -4,15 +4,16 @@ Vetleap passband and stopband tones in both ranges
 * ----------------------------------------------------------------------------
 
 .include aaf_fixture.spice
+.include aaf_nodeset.spice
 .option reltol=1e-4
 
 * ---------------------------------------------------------------- two tones
 * 0.25 V differential amplitude each, the stop tone at five nominal edges
 .param fstop = 200k
 vinp1  srcp  midp  sin(0  0.125 1k)
-vinp2  midp  0     sin({vdd/2}  0.125 {fstop})
+vinp2  midp  0     sin({vdd/2+vcm_shift}  0.125 {fstop})
 vinn1  srcn  midn  sin(0 -0.125 1k)
-vinn2  midn  0     sin({vdd/2} -0.125 {fstop})
+vinn2  midn  0     sin({vdd/2+vcm_shift} -0.125 {fstop})
 
 .control
 set num_threads=1

@@ -17,8 +17,12 @@ from conftest import run_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def write_record(path, time, columns):
-    names = ["time"] + [f"v{n}" for n in range(len(columns))]
+VCM = 0.9
+QUIET = (2e-6, 0.0)
+
+
+def write_record(path, time, columns, names=None):
+    names = ["time"] + (names or [f"v{n}" for n in range(len(columns))])
     lines = [" ".join(names)]
     for row in range(len(time)):
         lines.append(" ".join(f"{value:.10e}" for value in [time[row]] + [column[row] for column in columns]))
@@ -29,23 +33,55 @@ def decay(time, start, amplitude, constant):
     return np.where(time < start, amplitude, amplitude * np.exp(-(time - start) / constant))
 
 
-def write_bench(folder, cm_constants, release_constants, range_constant):
-    """Every record of the start-up bench, each an exponential with a known settling time."""
-    time = np.linspace(0, 700e-6, 14001)
-    for (name, file, start), constant in zip(settle.CM_CASES, cm_constants):
-        quiet = np.zeros_like(time)
-        columns = [quiet, decay(time, start, 0.5, constant), quiet]
-        if name.startswith("pd_release"):
-            release = dict((case[1], case[2]) for case in settle.RELEASE_CASES)
-            index = [case[1] for case in settle.RELEASE_CASES].index(file)
-            columns.append(0.5 - decay(time, release[file], 0.5, release_constants[index]))
-        write_record(folder / file, time, columns)
+def write_case(folder, case, time, common, differential=((2e-6, 0.0),) * 3, final=0.0, release=None):
+    """One record of the start-up bench.
+
+    common and differential give each integrator's decay as (constant,
+    amplitude); final is a differential level that every output settles to.
+    A run from zero has every node scaled by a ramp that reaches 1 at the event."""
+    name, file, start, from_zero, _ = case
+    envelope = np.minimum(time / start, 1.0) if from_zero else np.ones_like(time)
+    nodes = {settle.VCM: np.full_like(time, VCM)}
+    for (integrator, positive, negative), (cm_constant, cm_amplitude), (dm_constant, dm_amplitude) \
+            in zip(settle.OUTPUTS, common, differential):
+        cm = decay(time, start, cm_amplitude, cm_constant)
+        dm = final + decay(time, start, dm_amplitude, dm_constant)
+        if release is not None and integrator == 3:
+            dm = 0.5 - decay(time, start, 0.5, release)
+        nodes[positive] = VCM + cm + dm / 2
+        nodes[negative] = VCM + cm - dm / 2
+    names = list(settle.RAMP_NODES) if from_zero else list(nodes)
+    columns = [envelope * nodes.get(node, np.full_like(time, 1.8)) for node in names]
+    write_record(folder / file, time, columns, names)
+
+
+def write_bench(folder, cm_constants, release_constants, range_constant, slow_integrator=1,
+                dm_cases=None):
+    """Every record of the start-up bench, each an exponential with a known settling time.
+
+    cm_constants gives each case's common-mode decay, placed on slow_integrator,
+    and dm_cases maps a case to (integrator, constant) for a differential decay."""
+    time = np.linspace(0, 700e-6, 3501)
+    dm_cases = dm_cases or {}
+    releases = dict(zip((case for _, case in settle.RELEASE_CASES), release_constants))
+    for case, constant in zip(settle.CASES, cm_constants):
+        common = [QUIET] * 3
+        common[slow_integrator] = (constant, 0.5)
+        differential = [QUIET] * 3
+        if case[0] in dm_cases:
+            integrator, dm_constant = dm_cases[case[0]]
+            differential[integrator] = (dm_constant, 0.2)
+        write_case(folder, case, time, common, differential, release=releases.get(case[0]))
 
     range_time = np.linspace(0, 1.6e-3, 3201)
     tone = 0.3 * np.sin(2 * np.pi * 1e3 * range_time)
-    write_record(folder / settle.RANGE_REFERENCE_FILE, range_time, [tone])
+    write_record(folder / settle.RANGE_REFERENCE_FILE, range_time, [tone], ["vout"])
     write_record(folder / settle.RANGE_FILE, range_time,
-                 [tone + np.where(range_time < 1e-3, 0, decay(range_time, 1e-3, 0.2, range_constant))])
+                 [tone + np.where(range_time < 1e-3, 0, decay(range_time, 1e-3, 0.2, range_constant))], ["vout"])
+
+
+def quiet_bench(folder, **options):
+    write_bench(folder, [2e-6] * len(settle.CASES), [20e-6, 40e-6], 30e-6, **options)
 
 
 # ---------------------------------------------------------------- known answers
@@ -83,50 +119,135 @@ def test_late_excursion_counts():
 # ---------------------------------------------------------------- worst over the cases
 
 
-@pytest.mark.parametrize("slow", range(len(settle.CM_CASES)))
+@pytest.mark.parametrize("slow", range(len(settle.CASES)))
 def test_worst_cm_case_is_picked(tmp_path, slow):
-    constants = [2e-6] * len(settle.CM_CASES)
+    constants = [2e-6] * len(settle.CASES)
     constants[slow] = 8e-6
     write_bench(tmp_path, constants, [20e-6, 40e-6], 30e-6)
     report = settle.startup_report(tmp_path)
     expected = 8e-6 * math.log(0.5 / settle.CM_TOLERANCE) * 1e6
     assert report["cm_settle_us"] == pytest.approx(expected, rel=2e-3)
-    assert report[f"cm_settle_{settle.CM_CASES[slow][0]}_us"] == pytest.approx(expected, rel=2e-3)
+    assert report[f"cm_settle_{settle.CASES[slow][0]}_us"] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("integrator", [0, 1, 2])
+@pytest.mark.parametrize("slow", [0, 2])
+def test_slow_cm_decay_in_each_integrator(tmp_path, integrator, slow):
+    constants = [2e-6] * len(settle.CASES)
+    constants[slow] = 8e-6
+    write_bench(tmp_path, constants, [20e-6, 40e-6], 30e-6, slow_integrator=integrator)
+    report = settle.startup_report(tmp_path)
+    expected = 8e-6 * math.log(0.5 / settle.CM_TOLERANCE) * 1e6
+    assert report["cm_settle_us"] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("integrator", [0, 1, 2])
+@pytest.mark.parametrize("case", ["ramp_1us", "ramp_100us", "pd_pulse"])
+def test_dm_settling_of_each_integrator(tmp_path, integrator, case):
+    quiet_bench(tmp_path, dm_cases={case: (integrator, 6e-6)})
+    report = settle.startup_report(tmp_path)
+    expected = 6e-6 * math.log(0.2 / settle.START_DM_TOLERANCE) * 1e6
+    assert report["dm_settle_us"] == pytest.approx(expected, rel=2e-3)
+    assert report[f"dm_settle_{case}_int{integrator + 1}_us"] == pytest.approx(expected, rel=2e-3)
+    others = [value for key, value in report.items()
+              if key.startswith("dm_settle_") and key not in ("dm_settle_us", f"dm_settle_{case}_int{integrator + 1}_us")]
+    assert len(others) == 8 and max(others) < 1.0
+
+
+def test_dm_settles_to_its_final_value(tmp_path):
+    time = np.linspace(0, 700e-6, 3501)
+    quiet_bench(tmp_path)
+    case = settle.CASES[0]
+    write_case(tmp_path, case, time, [QUIET] * 3, [QUIET, (6e-6, 0.2), QUIET], final=0.03)
+    report = settle.startup_report(tmp_path)
+    expected = 6e-6 * math.log(0.2 / settle.START_DM_TOLERANCE) * 1e6
+    assert report["dm_settle_ramp_1us_int2_us"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_release_runs_carry_no_dm_figure(tmp_path):
+    quiet_bench(tmp_path)
+    report = settle.startup_report(tmp_path)
+    assert not any(key.startswith("dm_settle_pd_release") for key in report)
 
 
 @pytest.mark.parametrize("constants", [(20e-6, 40e-6), (40e-6, 20e-6)])
 def test_release_figures_follow_their_range(tmp_path, constants):
-    write_bench(tmp_path, [2e-6] * len(settle.CM_CASES), list(constants), 30e-6)
+    write_bench(tmp_path, [2e-6] * len(settle.CASES), list(constants), 30e-6)
     report = settle.startup_report(tmp_path)
-    for (name, _, _), constant in zip(settle.RELEASE_CASES, constants):
+    for (name, _), constant in zip(settle.RELEASE_CASES, constants):
         expected = constant * math.log(0.5 / settle.DM_TOLERANCE) * 1e6
         assert report[f"settle_pd_{name}_us"] == pytest.approx(expected, rel=5e-3)
 
 
 def test_range_change_against_reference(tmp_path):
-    write_bench(tmp_path, [2e-6] * len(settle.CM_CASES), [20e-6, 40e-6], 30e-6)
+    quiet_bench(tmp_path)
     report = settle.startup_report(tmp_path)
     expected = 30e-6 * math.log(0.2 / settle.DM_TOLERANCE) * 1e6
     assert report["settle_range_us"] == pytest.approx(expected, rel=5e-3)
+
+
+# ---------------------------------------------------------------- runs from zero
+
+
+def test_start_level_is_printed(tmp_path):
+    quiet_bench(tmp_path)
+    report = settle.startup_report(tmp_path)
+    assert report["start_level_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", [0, 1])
+@pytest.mark.parametrize("node", ["v(xdut.y1p)", "v(outn)", "v(vdd)"])
+def test_precharged_start_fails(tmp_path, case, node):
+    quiet_bench(tmp_path)
+    path = tmp_path / settle.CASES[case][1]
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(node)
+    fields = lines[1].split()
+    fields[column] = "7.55e-01"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="starts at 755"):
+        settle.startup_report(tmp_path)
+
+
+def test_few_millivolts_at_start_pass(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / settle.CASES[1][1]
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[1] = "3.0e-03"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert settle.startup_report(tmp_path)["start_level_mv"] == pytest.approx(3.0)
 
 
 # ---------------------------------------------------------------- bad input
 
 
 def test_missing_record_fails(tmp_path):
-    write_bench(tmp_path, [2e-6] * len(settle.CM_CASES), [20e-6, 40e-6], 30e-6)
+    quiet_bench(tmp_path)
     (tmp_path / settle.RANGE_REFERENCE_FILE).unlink()
     with pytest.raises(MeasureError):
         settle.startup_report(tmp_path)
 
 
-def test_garbled_record_fails(tmp_path):
-    write_bench(tmp_path, [2e-6] * len(settle.CM_CASES), [20e-6, 40e-6], 30e-6)
-    path = tmp_path / settle.CM_CASES[0][1]
+@pytest.mark.parametrize("case", [0, 3])
+def test_garbled_record_fails(tmp_path, case):
+    quiet_bench(tmp_path)
+    path = tmp_path / settle.CASES[case][1]
     lines = path.read_text().splitlines()
     lines[3] = "nan " + lines[3].split(" ", 1)[1]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
+        settle.startup_report(tmp_path)
+
+
+@pytest.mark.parametrize("node", ["v(xdut.vg2m)", "v(outp)"])
+def test_missing_node_fails(tmp_path, node):
+    quiet_bench(tmp_path)
+    path = tmp_path / settle.CASES[0][1]
+    path.write_text(path.read_text().replace(node, "v(other)", 1))
+    with pytest.raises(MeasureError, match="no single column"):
         settle.startup_report(tmp_path)
 
 
