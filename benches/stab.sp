@@ -3,13 +3,17 @@ Vetleap integrator loop gains in both ranges
 * stab.sp               DM and CM loop gain of each integrator
 * ----------------------------------------------------------------------------
 
-* Each integrator is rebuilt here around its own op-amp, banks and summing
-* resistors, with every far end held at an AC ground, because the filter's
-* wrappers tie the op-amp pins straight to their nets. The DM loop is broken
-* at the op-amp inputs. The CM loop is broken at the op-amp outputs, with the
-* CMFB sense ports on the far side, so the break cuts both the CMFB path and
-* the path through the integrating capacitors. Both use Tian's method.
+* Each integrator is instantiated by name, so a drawn INT1 is simulated from
+* its extraction, and its loops are broken outside the cell. The DM loop is
+* broken between the virtual grounds and the op-amp inputs. The CM loop is
+* broken between the op-amp outputs and the integrator outputs, which the
+* CMFB senses, so the break cuts both the CMFB path and the path through the
+* integrating capacitors. Both use Tian's method. Every neighbour's far end
+* is held at an AC ground.
 
+.include ../spice/aaf_int1.spice
+.include ../spice/aaf_int2.spice
+.include ../spice/aaf_int3.spice
 .include ../spice/aaf_passives.spice
 
 * ---------------------------------------------------------------- controls
@@ -31,8 +35,10 @@ rrng   rngs  rng    1k
 vpd    pd    0      0
 xbias  vdd 0 ibias pd ib1 ib2 ib3  aaf_bias
 
-* ---------------------------------------------------------------- INT1 loop
-x1ota  vdd 0 ib1 pd vcm a1p a1m o1p o1n y1p y1n        aaf_ota
+* ---------------------------------------------------------------- INT1
+xint1  vdd 0 ib1 pd vcm rng vg1p vg1m a1p a1m o1p o1n y1p y1n ag ag  aaf_int1
+
+* breaks
 v1dp   a1p   vg1p   dc 0 ac {dmv}
 v1dm   a1m   vg1m   dc 0 ac {-dmv}
 i1dp   a1p   0      dc 0 ac {dmi}
@@ -41,31 +47,31 @@ v1cp   y1p   o1p    dc 0 ac {cmv}
 v1cn   y1n   o1n    dc 0 ac {cmv}
 i1cp   y1p   0      dc 0 ac {cmi}
 i1cn   y1n   0      dc 0 ac {cmi}
-x1cp   vdd 0 rng y1p  vg1m  aaf_cint
-x1cn   vdd 0 rng y1n  vg1p  aaf_cint
-x1kp   vdd 0 rng ag   vg1p  aaf_cc13
-x1kn   vdd 0 rng ag   vg1m  aaf_cc13
-x1sp   vdd 0 rng y1p  ag    aaf_cc31
-x1sn   vdd 0 rng y1n  ag    aaf_cc31
+
+* inputs: source, own feedback, y2
 r1sp   ag    s1inp  5k
 r1sn   ag    s1inn  5k
+c1wp   s1inp 0      20f
+c1wn   s1inn 0      20f
 x1rip  s1inp vg1p 0  aaf_rin
 x1rin  s1inn vg1m 0  aaf_rin
 x1r11p y1p   vg1m 0  aaf_r11
 x1r11n y1n   vg1p 0  aaf_r11
 x1r12p ag    vg1m 0  aaf_r12
 x1r12n ag    vg1p 0  aaf_r12
+
+* loads: R21 into INT2, INT3's coupling bank
 x1r21p y1p   ag   0  aaf_r21
 x1r21n y1n   ag   0  aaf_r21
-c1vp   vg1p  0    30f
-c1vm   vg1m  0    30f
-c1op   y1p   0    60f
-c1on   y1n   0    60f
+x1kp   vdd 0 rng y1p ag  aaf_cc31
+x1kn   vdd 0 rng y1n ag  aaf_cc31
 
-* ---------------------------------------------------------------- INT2 loop
+* ---------------------------------------------------------------- INT2
 * The lossless integrator gets a 10 MOhm DC path, which the global loop
 * provides in the filter. It is open well below the loop's crossover.
-x2ota  vdd 0 ib2 pd vcm a2p a2m o2p o2n y2p y2n        aaf_ota
+xint2  vdd 0 ib2 pd vcm rng vg2p vg2m a2p a2m o2p o2n y2p y2n        aaf_int2
+
+* breaks
 v2dp   a2p   vg2p   dc 0 ac {dmv}
 v2dm   a2m   vg2m   dc 0 ac {-dmv}
 i2dp   a2p   0      dc 0 ac {dmi}
@@ -74,25 +80,25 @@ v2cp   y2p   o2p    dc 0 ac {cmv}
 v2cn   y2n   o2n    dc 0 ac {cmv}
 i2cp   y2p   0      dc 0 ac {cmi}
 i2cn   y2n   0      dc 0 ac {cmi}
-x2cp   vdd 0 rng y2p  vg2m  aaf_cint
-x2cn   vdd 0 rng y2n  vg2p  aaf_cint
+
+* inputs: y1, y3
 x2r21p ag    vg2p 0  aaf_r21
 x2r21n ag    vg2m 0  aaf_r21
 x2r23p ag    vg2m 0  aaf_r23
 x2r23n ag    vg2p 0  aaf_r23
+r2dcp  y2p   vg2m   10meg
+r2dcn  y2n   vg2p   10meg
+
+* loads: R12 into INT1, R32 into INT3
 x2r12p y2p   ag   0  aaf_r12
 x2r12n y2n   ag   0  aaf_r12
 x2r32p y2p   ag   0  aaf_r32
 x2r32n y2n   ag   0  aaf_r32
-r2dcp  y2p   vg2m 10meg
-r2dcn  y2n   vg2p 10meg
-c2vp   vg2p  0    30f
-c2vm   vg2m  0    30f
-c2op   y2p   0    60f
-c2on   y2n   0    60f
 
-* ---------------------------------------------------------------- INT3 loop
-x3ota  vdd 0 ib3 pd vcm a3p a3m o3p o3n y3p y3n        aaf_ota
+* ---------------------------------------------------------------- INT3
+xint3  vdd 0 ib3 pd vcm rng vg3p vg3m a3p a3m o3p o3n y3p y3n ag ag  aaf_int3
+
+* breaks
 v3dp   a3p   vg3p   dc 0 ac {dmv}
 v3dm   a3m   vg3m   dc 0 ac {-dmv}
 i3dp   a3p   0      dc 0 ac {dmi}
@@ -101,26 +107,23 @@ v3cp   y3p   o3p    dc 0 ac {cmv}
 v3cn   y3n   o3n    dc 0 ac {cmv}
 i3cp   y3p   0      dc 0 ac {cmi}
 i3cn   y3n   0      dc 0 ac {cmi}
-x3cp   vdd 0 rng y3p  vg3m  aaf_cint
-x3cn   vdd 0 rng y3n  vg3p  aaf_cint
-x3kp   vdd 0 rng ag   vg3p  aaf_cc31
-x3kn   vdd 0 rng ag   vg3m  aaf_cc31
-x3sp   vdd 0 rng y3p  ag    aaf_cc13
-x3sn   vdd 0 rng y3n  ag    aaf_cc13
+
+* inputs: y2, own feedback
 x3r32p ag    vg3p 0  aaf_r32
 x3r32n ag    vg3m 0  aaf_r32
 x3r33p y3p   vg3m 0  aaf_r33
 x3r33n y3n   vg3p 0  aaf_r33
+
+* loads: R23 into INT2, INT1's coupling bank, the converter
 x3r23p y3p   ag   0  aaf_r23
 x3r23n y3n   ag   0  aaf_r23
-c3vp   vg3p  0    30f
-c3vm   vg3m  0    30f
-c3op   y3p   0    80f
-c3on   y3n   0    80f
-c3lp   y3p   0    4p
-c3ln   y3n   0    4p
+x3kp   vdd 0 rng y3p ag  aaf_cc13
+x3kn   vdd 0 rng y3n ag  aaf_cc13
+c3lp   y3p   0      4p
+c3ln   y3n   0      4p
 
 .nodeset v(y1p)={vdd/2} v(y1n)={vdd/2} v(y2p)={vdd/2} v(y2n)={vdd/2} v(y3p)={vdd/2} v(y3n)={vdd/2}
+.nodeset v(vg1p)={vdd/2} v(vg1m)={vdd/2} v(vg2p)={vdd/2} v(vg2m)={vdd/2} v(vg3p)={vdd/2} v(vg3m)={vdd/2}
 
 .control
 set num_threads=1
@@ -132,25 +135,22 @@ foreach rv 0 1
   alterparam rngv = $rv
 
 * ---------------------------------------------------------------- operating point
+* The post script fails the run unless every output sits within 20 mV of
+* vcm, so that no loop is measured around the state latched at vss.
   alterparam dmv = 0
   alterparam dmi = 0
   alterparam cmv = 0
   alterparam cmi = 0
   reset
   op
-  * Outputs within 20 mV of vcm, so not the state latched at vss
-  let op_dev = vector(6)
-  let op_dev[0] = abs(v(y1p) - v(vcm))
-  let op_dev[1] = abs(v(y1n) - v(vcm))
-  let op_dev[2] = abs(v(y2p) - v(vcm))
-  let op_dev[3] = abs(v(y2n) - v(vcm))
-  let op_dev[4] = abs(v(y3p) - v(vcm))
-  let op_dev[5] = abs(v(y3n) - v(vcm))
-  let op_worst_mv = 1000 * vecmax(op_dev)
-  echo "op_dev_rng{$rv}_mv = $&op_worst_mv"
-  if op_worst_mv > 20
-    echo "Error: an integrator output sits $&op_worst_mv mV away from vcm"
-  end
+  let op_vcm = v(vcm)
+  let op_y1p = v(y1p)
+  let op_y1n = v(y1n)
+  let op_y2p = v(y2p)
+  let op_y2n = v(y2n)
+  let op_y3p = v(y3p)
+  let op_y3n = v(y3n)
+  wrdata stab_rng{$rv}_op.dat op_vcm op_y1p op_y1n op_y2p op_y2n op_y3p op_y3n
 
 * ---------------------------------------------------------------- DM, voltage injection
   alterparam dmv = 1

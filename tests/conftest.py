@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_post(script, folder):
+def run_post(script, folder, *arguments):
     """Run a bench's post script on a data folder, as signoff does."""
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
