@@ -24,6 +24,24 @@ HARMONICS = 10
 MIN_SWEEP_POINTS = 20
 RELATIVE_SLACK = 1e-6
 MIN_SOURCE_TONE = 1e-4
+OUTPUT_LIMIT = 20e-3
+
+# ---------------------------------------------------------------- idle benches
+# Integrator outputs as the fixture's decks write them, and the windows the
+# offset and power decks leave for averaging
+VCM_NODE = "v(vcm)"
+OUTPUT_NODES = (
+    (1,  "v(xdut.y1p)",  "v(xdut.y1n)"),
+    (2,  "v(xdut.y2p)",  "v(xdut.y2n)"),
+    (3,  "v(outp)",      "v(outn)"),
+)
+OP_NODES = (
+    (1,  "op_y1p",  "op_y1n"),
+    (2,  "op_y2p",  "op_y2n"),
+    (3,  "op_y3p",  "op_y3n"),
+)
+OFFSET_WINDOWS = {"10k": (500e-6, 600e-6), "40k": (150e-6, 200e-6)}
+POWER_WINDOW = (100e-6, 200e-6)
 
 
 class MeasureError(Exception):
@@ -35,8 +53,11 @@ class MeasureError(Exception):
 # ----------------------------------------------------------------------------
 
 
-def read_wrdata(path, scale, columns):
-    """Read an ngspice wrdata file with a header line; return scale and data columns."""
+def read_table(path, scale):
+    """Read an ngspice wrdata file with a header line; return the header and the rows.
+
+    A scale of None takes the first column as it stands, as in a file written
+    from an operating point, whose first column is whatever vector comes first."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing data file")
@@ -62,15 +83,17 @@ def read_wrdata(path, scale, columns):
 
     if header is None:
         raise MeasureError(f"{path}: empty file")
-    if header[0].lower() != scale:
+    if scale is not None and header[0].lower() != scale:
         raise MeasureError(f"{path}: first column is {header[0]!r}, expected {scale!r}")
-    if len(header) < columns + 1:
-        raise MeasureError(f"{path}: {columns} data columns needed, found {len(header) - 1}")
-
     data = np.array(rows, dtype=float).reshape(len(rows), len(header))
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or infinite value")
-    if len(rows) < 2 or np.any(np.diff(data[:, 0]) < 0.0):
+    return header, data
+
+
+def _scaled(path, scale, data):
+    """Check that the scale rises and drop repeated time points."""
+    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0.0):
         raise MeasureError(f"{path}: {scale} must rise over two or more points")
 
     # ngspice can repeat a time point at a breakpoint, so the later copy is kept.
@@ -79,7 +102,43 @@ def read_wrdata(path, scale, columns):
         if scale != "time":
             raise MeasureError(f"{path}: repeated {scale} point")
         data = data[np.append(~repeated, True)]
+    return data
+
+
+def read_wrdata(path, scale, columns, exact=False):
+    """Read an ngspice wrdata file with a header line; return scale and data columns."""
+    header, data = read_table(path, scale)
+    if len(header) < columns + 1 or (exact and len(header) != columns + 1):
+        raise MeasureError(f"{path}: {columns} data columns needed, found {len(header) - 1}")
+    data = _scaled(path, scale, data)
     return data[:, 0], [data[:, index + 1] for index in range(columns)]
+
+
+def _column_index(path, header, names):
+    lowered = [name.lower() for name in header[1:]]
+    indices = []
+    for name in names:
+        if lowered.count(name.lower()) != 1:
+            raise MeasureError(f"{path}: no single column named {name!r}")
+        indices.append(lowered.index(name.lower()) + 1)
+    return indices
+
+
+def read_named(path, scale, names):
+    """Scale and a dict of the named columns, found by the header."""
+    header, data = read_table(path, scale)
+    indices = _column_index(path, header, names)
+    data = _scaled(path, scale, data)
+    return data[:, 0], {name: data[:, index] for name, index in zip(names, indices)}
+
+
+def read_point(path, names):
+    """The named values of a one-row file written from an operating point."""
+    header, data = read_table(path, None)
+    if len(data) != 1:
+        raise MeasureError(f"{path}: one row expected, found {len(data)}")
+    indices = _column_index(path, header, names)
+    return {name: float(data[0, index]) for name, index in zip(names, indices)}
 
 
 def _is_number(text):
@@ -261,6 +320,96 @@ def tones_report(gains):
 
 
 # ----------------------------------------------------------------------------
+# Idle benches: offset, common mode, power and noise
+# ----------------------------------------------------------------------------
+
+
+def window_mean(time, values, start, end):
+    """Time average over start to end, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("averaging needs matching time and value arrays of two or more points")
+    if not end > start:
+        raise MeasureError("an averaging window must have a positive length")
+    if start < time[0] or end > time[-1] * (1 + RELATIVE_SLACK):
+        raise MeasureError(f"window {start:g} s to {end:g} s lies outside the record")
+    inside = (time > start) & (time < end)
+    span = np.concatenate(([start], time[inside], [end]))
+    level = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.sum(np.diff(span) * (level[1:] + level[:-1]) / 2) / (end - start))
+
+
+def output_excursion(time, nodes, start, end, limit=OUTPUT_LIMIT):
+    """Largest distance of an integrator output from vcm in the window, which must stay within limit.
+
+    A latched filter has every output at a rail and a differential output near
+    zero, so an offset or power figure read from it would pass."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {start:g} s to {end:g} s")
+    vcm = nodes[VCM_NODE][inside]
+    worst = max(float(np.max(np.abs(nodes[name][inside] - vcm)))
+                for _, positive, negative in OUTPUT_NODES for name in (positive, negative))
+    if worst > limit:
+        raise MeasureError(f"an integrator output sits {1e3 * worst:.1f} mV from vcm, "
+                           f"beyond {1e3 * limit:g} mV")
+    return worst
+
+
+def offset_report(records, windows=OFFSET_WINDOWS):
+    """Offset and output common-mode error; records maps range name to (time, nodes)."""
+    report = {}
+    for name in RANGE_NAMES:
+        time, nodes = records[name]
+        start, end = windows[name]
+        report[f"out_dev_{name}_mv"] = 1e3 * output_excursion(time, nodes, start, end)
+        output = nodes[OUTPUT_NODES[-1][1]] - nodes[OUTPUT_NODES[-1][2]]
+        report[f"offset_{name}_mv"] = 1e3 * abs(window_mean(time, output, start, end))
+        for integrator, positive, negative in OUTPUT_NODES:
+            common = (nodes[positive] + nodes[negative]) / 2 - nodes[VCM_NODE]
+            report[f"cm_error_int{integrator}_{name}_mv"] = 1e3 * abs(window_mean(time, common, start, end))
+    report["offset_mv"] = max(report[f"offset_{name}_mv"] for name in RANGE_NAMES)
+    report["cm_error_mv"] = max(report[f"cm_error_int{integrator}_{name}_mv"]
+                                for integrator, _, _ in OUTPUT_NODES for name in RANGE_NAMES)
+    return report
+
+
+def power_report(records, window=POWER_WINDOW):
+    """Supply power with the bias current; records maps range name to (time, nodes)."""
+    report = {}
+    start, end = window
+    for name in RANGE_NAMES:
+        time, nodes = records[name]
+        report[f"out_dev_{name}_mv"] = 1e3 * output_excursion(time, nodes, start, end)
+        power = window_mean(time, nodes["supply"] * nodes["v(vdd)"], start, end)
+        if power <= 0.0:
+            raise MeasureError(f"supply power of the {name} range is {power:g} W, not positive")
+        report[f"power_{name}_uw"] = 1e6 * power
+    report["power_uw"] = max(report[f"power_{name}_uw"] for name in RANGE_NAMES)
+    return report
+
+
+def noise_report(points, totals, limit=OUTPUT_LIMIT):
+    """Output noise of both ranges; points holds the operating point and totals the noise in Vrms."""
+    report = {}
+    for name in RANGE_NAMES:
+        point = points[name]
+        worst = max(abs(point[output] - point["op_vcm"])
+                    for _, positive, negative in OP_NODES for output in (positive, negative))
+        if worst > limit:
+            raise MeasureError(f"{name} range: an integrator output sits {1e3 * worst:.1f} mV from vcm, "
+                               f"beyond {1e3 * limit:g} mV")
+        if not totals[name] > 0.0:
+            raise MeasureError(f"{name} range: output noise {totals[name]:g} V is not positive")
+        report[f"op_dev_{name}_mv"] = 1e3 * worst
+        report[f"noise_{name}_uvrms"] = 1e6 * totals[name]
+    report["noise_uvrms"] = max(report[f"noise_{name}_uvrms"] for name in RANGE_NAMES)
+    return report
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -289,10 +438,36 @@ def run_tones(args):
     return tones_report(gains)
 
 
+def _range_files(prefix, names):
+    nodes = [VCM_NODE] + [name for _, positive, negative in OUTPUT_NODES for name in (positive, negative)]
+    return {range_name: read_named(data_dir() / f"{prefix}_rng{index}.dat", "time", list(names) + nodes)
+            for index, range_name in enumerate(RANGE_NAMES)}
+
+
+def run_offset(args):
+    return offset_report(_range_files("offset", ()))
+
+
+def run_power(args):
+    return power_report(_range_files("power", ("supply", "v(vdd)")))
+
+
+def run_noise(args):
+    points, totals = {}, {}
+    names = ["op_vcm"] + [name for _, positive, negative in OP_NODES for name in (positive, negative)]
+    for index, range_name in enumerate(RANGE_NAMES):
+        points[range_name] = read_point(data_dir() / f"noise_rng{index}_op.dat", names)
+        totals[range_name] = read_point(data_dir() / f"noise_rng{index}.dat", ["output_total"])["output_total"]
+    return noise_report(points, totals)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print bench figures from ngspice data files.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("ac", help="ripple, attenuation and -3 dB figures of both ranges")
+    commands.add_parser("offset", help="output offset and common-mode error, worse range")
+    commands.add_parser("power", help="supply power of both ranges")
+    commands.add_parser("noise", help="output noise of both ranges")
     for name, text in (("thd", "THD of the output tone"),
                        ("tones", "passband gain and stop-tone rejection of both ranges")):
         command = commands.add_parser(name, help=text)
@@ -301,7 +476,8 @@ def main(argv=None):
                              help="whole periods of f0 at the end of the run")
     args = parser.parse_args(argv)
 
-    handlers = {"ac": run_ac, "thd": run_thd, "tones": run_tones}
+    handlers = {"ac": run_ac, "thd": run_thd, "tones": run_tones,
+                "offset": run_offset, "power": run_power, "noise": run_noise}
     return print_figures(f"measure.py {args.command}", lambda: handlers[args.command](args))
 
 

@@ -4,39 +4,34 @@ Vetleap output noise in both ranges
 * ----------------------------------------------------------------------------
 
 .include aaf_fixture.spice
+.include aaf_nodeset.spice
 
-vinp   srcp  0  dc {vdd/2} ac 1
-vinn   srcn  0  dc {vdd/2}
+vinp   srcp  0  dc {vcm_level} ac 1
+vinn   srcn  0  dc {vcm_level}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* rng 0 is the 10 kHz range, rng 1 the 40 kHz range
+* rng 0 is the 10 kHz range, rng 1 the 40 kHz range. The post script fails
+* the run unless every output sits within 20 mV of vcm at the operating point.
 foreach rv 0 1
-  set range = _10k
-  if $rv > 0
-    set range = _40k
-  end
   alterparam rngv = $rv
   reset
   op
-  * Outputs within 20 mV of vcm, so not the state latched at vss
-  let op_dev = vector(6)
-  let op_dev[0] = abs(v(xdut.y1p) - v(vcm))
-  let op_dev[1] = abs(v(xdut.y1n) - v(vcm))
-  let op_dev[2] = abs(v(xdut.y2p) - v(vcm))
-  let op_dev[3] = abs(v(xdut.y2n) - v(vcm))
-  let op_dev[4] = abs(v(outp) - v(vcm))
-  let op_dev[5] = abs(v(outn) - v(vcm))
-  let op_worst_mv = 1000 * vecmax(op_dev)
-  echo "op_dev{$range}_mv = $&op_worst_mv"
-  if op_worst_mv > 20
-    echo "Error: an integrator output sits $&op_worst_mv mV away from vcm"
-  end
+  let op_vcm = v(vcm)
+  let op_y1p = v(xdut.y1p)
+  let op_y1n = v(xdut.y1n)
+  let op_y2p = v(xdut.y2p)
+  let op_y2n = v(xdut.y2n)
+  let op_y3p = v(outp)
+  let op_y3n = v(outn)
+  wrdata noise_rng{$rv}_op.dat op_vcm op_y1p op_y1n op_y2p op_y2n op_y3p op_y3n
 
   noise v(outp,outn) vinp dec 20 10 40k
-  let noise_uvrms = 1e6 * onoise_total
-  echo "noise{$range}_uvrms = $&noise_uvrms"
+  let output_total = onoise_total
+  wrdata noise_rng{$rv}.dat output_total
 end
 .endc
 

@@ -7,28 +7,26 @@ Vetleap idle supply power in both ranges
 * current of vsup already holds them.
 
 .include aaf_fixture.spice
+.include aaf_nodeset.spice
 
-vinp   srcp  0  dc {vdd/2}
-vinn   srcn  0  dc {vdd/2}
+vinp   srcp  0  dc {vcm_level}
+vinn   srcn  0  dc {vcm_level}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsup) v(vdd) v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn)
 
-* ---------------------------------------------------------------- 10 kHz range
-alterparam rngv = 0
-reset
-tran 1u 200u
-meas tran supply_10k avg i(vsup) from=100u to=200u
-let power_10k_uw = -1e6 * supply_10k * v(vdd)[0]
-echo "power_10k_uw = $&power_10k_uw"
-
-* ---------------------------------------------------------------- 40 kHz range
-alterparam rngv = 1
-reset
-tran 1u 200u
-meas tran supply_40k avg i(vsup) from=100u to=200u
-let power_40k_uw = -1e6 * supply_40k * v(vdd)[0]
-echo "power_40k_uw = $&power_40k_uw"
+* ---------------------------------------------------------------- both ranges
+* The post script averages from 100 us.
+foreach rv 0 1
+  alterparam rngv = $rv
+  reset
+  tran 1u 200u
+  let supply = -i(vsup)
+  wrdata power_rng{$rv}.dat supply v(vdd) v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn)
+end
 .endc
 
 .end
