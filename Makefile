@@ -13,7 +13,7 @@ LVS_CELLS = aaf_ota aaf_bank aaf_intbank
 LVS_NETLISTS = $(LVS_CELLS:%=build/netlist/lvs/%.spice)
 BENCHES  = ac noise offset power thd tran stab startup sample
 
-.PHONY: all netlists values test typical signoff clean
+.PHONY: all netlists values test typical crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -67,17 +67,43 @@ test: values
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- typical benches
-# Every bench at tt alone, then one table of all their rows.
+# Every bench at tt alone, then one table of all their rows, keyed by row
+# name. A missed row fails the target once every bench has run.
 typical: netlists values
-	@rm -f build/typical.md
-	@for bench in $(BENCHES); do \
+	@rm -rf build/typical build/typical.md
+	@mkdir -p build/typical
+	@failed=0; \
+	for bench in $(BENCHES); do \
 	    echo "== $$bench"; \
-	    $(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt --samples 0 || exit 1; \
-	    table=build/signoff/aaf.sim.$$bench/spec/table.md; \
-	    test -s $$table || { echo "error: no table from bench $$bench"; exit 1; }; \
-	    if [ -s build/typical.md ]; then tail -n +3 $$table; else cat $$table; fi >> build/typical.md; \
-	done
-	@echo; cat build/typical.md
+	    $(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 || failed=1; \
+	    cat build/typical/$$bench.log; \
+	    grep -q '^row ' build/typical/$$bench.log || { echo "error: no rows from bench $$bench"; exit 1; }; \
+	done; \
+	{ echo "| Row | Result at tt |"; echo "|---|---|"; \
+	  for bench in $(BENCHES); do \
+	      sed -n 's/^row \([^,]*\), \(.*\) at tt$$/| \1 | \2 |/p' build/typical/$$bench.log; \
+	  done; } > build/typical.md; \
+	echo; cat build/typical.md; exit $$failed
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest benches once at the crossings beyond the five corners,
+# and the startup bench with ten mismatch seeds at slow_cold, two runs at a
+# time, each into its own folder. The table in build/crossings.md records
+# every row, met or not, and every printed figure.
+CROSSINGS         = fast_cold_low_supply fast_hot_low_supply slow_hot slow_hot_rc_fast fast_cold_rc_slow
+CROSSING_BENCHES  = stab startup ac tran thd noise
+
+crossings: netlists values
+	@rm -rf build/crossings build/crossings.md
+	@mkdir -p build/crossings
+	@{ echo "startup slow_cold 10"; \
+	   for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	       echo "$$bench $$corner 0"; done; done; } | \
+	 xargs -P 2 -L 1 sh -c 'run=build/crossings/$$0-$$1; echo "== $$0 at $$1"; \
+	     $(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples $$2 -j 1 --out $$run \
+	         > $$run.log 2>&1; echo $$? > $$run.status'
+	$(PYTHON) benches/crossings.py build/crossings --output build/crossings.md; \
+	 status=$$?; cat build/crossings.md; exit $$status
 
 # ---------------------------------------------------------------- sign-off
 signoff: netlists values

@@ -115,7 +115,7 @@ hand from the plan, not simulations.
 
 A second reading of the plan raised three more cases, again with figures
 estimated by hand. They are listed in the following table with their
-present state.
+present state, lettered to keep them apart from the numbered findings.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ present state.
      - Failing case
      - Fix
      - State
-   * - 11
+   * - A
      - A short pd pulse leaves most of the signal charge in place, so the
        release settling can pass where a long power-down with a DC input
        would leave ready high about 10 mV short of the final value.
@@ -134,13 +134,14 @@ present state.
        mode and the differential settling in both ranges.
      - bench built. In a whole ``signoff run`` on the schematic it
        measured 97 us in the 40 kHz range at slow_cold, so a 102 us count
-       has no margin. The count comes with aaf_ctrl.
-   * - 12
+       has no margin. The delay's basis is now section 5 of the Vetleap
+       README, and the count comes with aaf_ctrl.
+   * - B
      - No clk frequency is stated, so the ready count has no defined delay.
      - The maximum clk frequency goes into the port table and datasheet,
        and the counts, the logic bench and the flow use it.
      - open with aaf_ctrl, listed as pending
-   * - 13
+   * - C
      - Every bench keeps 4 pF connected, so recovery from the converter's
        sampling network being reconnected is never tested.
      - The sample bench replaces the fixed load by 4 pF per side behind
@@ -149,3 +150,161 @@ present state.
        and a 0.5 V differential input in both ranges.
      - covered by the project rows sample_error and sample_recovery at
        every corner
+
+3. Review of the first circuit
+==============================
+
+The first circuit that worked at three corners was reviewed again by
+simulation at the corners and crossings that the specification's ranges
+allow. The following table keeps its findings, numbered as in the review.
+The column "now" says whether the cover runs on the present circuit. Where
+a figure is given, it comes from a ``signoff sim`` run of the named bench
+on the schematic, with the op-amp of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 11
+     - The fixture's nodesets acted as initial conditions in the startup
+       bench's ``uic`` runs, so the ramps started from a precharged filter
+       (y1p at 0.755 V while vdd was 1.8 mV) and the start-up aid was never
+       needed.
+     - serious
+     - The nodesets moved into their own include, which the startup bench
+       never reads. Its post script fails unless every saved node of a
+       ``uic`` run starts within 5 mV of 0 V, and each integrator's
+       differential output must settle within 10 mV of its final value
+       after the ramps and the pd pulse.
+     - startup and startup_dm rows at every corner, the planted fault that
+       ties the aid off (startup row)
+     - yes. From zero the common mode settles in 1.03 us at tt and
+       1.52 us at slow_cold. With the aid tied off it takes 123.8 us at
+       slow_cold, but only through the pd pulse and the releases: the
+       ramps from zero still start in 0.81 us, so they do not test the aid.
+   * - 12
+     - The CMFB balances on non-unit ratios, so the output common mode sits
+       8.1 mV from vcm at slow_cold, and with mismatch it fills the 10 mV
+       start-up band.
+     - serious
+     - CMFB on unit ratios with more loop gain in the redrawn op-amp. The
+       offset bench prints the worst output common-mode error of the three
+       integrators and both ranges.
+     - cm_error (at most 2 mV, every corner), cm_error_mismatch (at most
+       5 mV, 30 samples), the startup bench with 10 seeds at slow_cold in
+       ``make crossings``
+     - rows built. With the first op-amp cm_error misses at slow_cold
+       (8.27 mV); the redrawn op-amp is not yet in place.
+   * - 13
+     - INT2 has 49.25 deg of differential margin at ff, 1.98 V, 85 C with
+       slow passives, INT3 59.53 deg at ss, 1.62 V, -20 C with fast
+       passives, and INT2's gain margin is 5.0 to 7.6 dB at every corner.
+     - serious
+     - Both corners are locked. Compensation whose zero does not follow the
+       poly corner, in the redrawn op-amp. The stab bench instantiates the
+       three integrators and prints every loop's gain margin.
+     - stability_dm, stability_cm and stability_gm (at least 10 dB) at
+       every corner
+     - rows built. With the first op-amp stability_gm misses (INT2,
+       7.76 dB at tt, 8.88 dB at slow_cold).
+   * - 14
+     - The main tail keeps 69 mV of Vds - Vdsat at slow_cold and the CMFB
+       tails 44 to 46 mV, so a common mode 70 mV below vcm puts a tail in
+       triode, and no bench moved vcm.
+     - medium
+     - At least 100 mV on every tail at the slow corners in the redrawn
+       op-amp. vcm has a stated range of vdd/2 +- 50 mV, and the fixture's
+       vcm_shift moves vcm and the source's common mode together.
+     - function_gain_vcm and function_atten_vcm with vcm at both ends of
+       its range, at slow_cold
+     - rows built. The tail headroom itself is checked by no bench.
+   * - 15
+     - The crossings need 412 us and 104 us after pd release and 264 us
+       after a range change (ff, 1.98 V, -20 C, slow passives), more than
+       the slow_cold figures that the ready delay was sized from.
+     - medium
+     - The delay covers the worst settling over the five corners at the
+       highest clk with 20% margin, as stated in section 5 of the Vetleap
+       README.
+     - settle_pd and settle_range figures of the startup bench at every
+       corner and crossing. The row that holds them below the delay comes
+       with aaf_ctrl.
+     - no, aaf_ctrl is not built
+   * - 16
+     - Estimated loads on inner nets of the leaves can neither stay in a
+       drawn cell nor move up, a 6 pF group drawn as four units fails LVS
+       against one schematic unit, and the stab bench rebuilt INT1 from its
+       parts, so it would never see the extraction.
+     - serious
+     - Each leaf is netlisted with and without its estimates, the groups
+       are unit devices in the schematic, and the integrators have
+       op-amp ports of their own. The stab bench instantiates aaf_int1,
+       aaf_int2 and aaf_int3 and breaks their loops at those ports.
+     - LVS and extraction of the drawn INT1; every bench that instantiates
+       aaf_int1
+     - partly. The netlists, ports and benches are in place. The drawn
+       INT1 and its configuration are pending.
+
+4. Repairs of the benches and documents
+=======================================
+
+The same review found faults in the measurements and the README that hid
+or misstated results. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 20 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - The offset and power benches had no operating-point guard, and a
+       latched filter, with every output at vss, gives an offset near 0 and
+       passes the offset row.
+     - serious
+     - The offset, power and noise post scripts fail unless every
+       integrator output stays within 20 mV of vcm in the measured window
+       or at the operating point. The stab guard moved into its post
+       script too.
+     - tests of the guards with a latched filter and with one output off
+       vcm
+     - yes
+   * - The worse-range pick of offset, power and noise was deck arithmetic
+       with no test.
+     - medium
+     - The decks write data files, and tested post scripts pick the worse
+       range and exit non-zero on missing or garbled data.
+     - known-answer tests with unequal ranges in both orders
+     - yes
+   * - The start-up tests placed the slow decay in one integrator only, and
+       the worst common-mode margin was never tested in both orders.
+     - minor
+     - Tests with the slow decay in each integrator in turn, and with the
+       weak common-mode and differential loops in INT1 and INT3 of either
+       range.
+     - the settle and loop-gain tests
+     - yes
+   * - The op-amp schematic carried the CMFB ratios, compensation and tail
+       sizes that findings 12 to 14 fault.
+     - serious
+     - The op-amp is redrawn.
+     - the rows of findings 12 to 14
+     - no, not yet in place
+   * - The README's block diagram left R33 unconnected, drifted between
+       columns and showed neither vcm nor the 4 pF load. It had no pin or
+       operating-condition table, quoted THD without its limits, and keyed
+       results by merged rows.
+     - minor
+     - Redrawn diagram, pin and operating-condition tables, results keyed
+       by row name with the run that made them, the THD caveat and one
+       statement of the ready delay's basis.
+     - reading
+     - yes

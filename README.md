@@ -10,34 +10,95 @@ integrating and coupling capacitor by exactly 4:1, so the poles and the
 notch move together while the resistors stay fixed. The filter drives the
 4 pF sampling network of a 10-bit SAR converter.
 
-## Block diagram
+## 1. Block diagram
 
-One side of the differential path is drawn. A term with a minus sign is a
-crossed pair of wires, and the coupling capacitors Cc13 and Cc31 switch
-with the range like the integrating banks.
+One side of the differential path is drawn. Each integrator sums the inputs
+listed on its left, and a minus sign is a crossed pair of wires. The
+coupling capacitors Cc13 and Cc31 switch with the range like the
+integrating banks.
 
 ```
-                  +--------------------- R12 (-y2) ----------------------+
-                  |  +--- R11 (-y1) ---+                                  |
-                  v  v                 |                                  |
-  in ---Rin---> [ INT1 ]------ y1 -----+--- R21 (+y1) ---> [ INT2 ]-- y2 --+--- R32 (+y2) ---> [ INT3 ]---+--- y3 = out
-                  ^                    |                     ^                                 ^  ^      |
-                  |                    +-------------------- | ----- Cc31 (+y1) --------------+  |      |
-                  |                                          +-------- R23 (-y3) ---------------- | -----+
-                  |                                                               R33 (-y3) -----+      |
-                  +------------------------------- Cc13 (+y3) -----------------------------------------+
+                    +---------+
+  in   --- Rin  --->|         |
+  y1   --- R11  -->(-)        |
+  y2   --- R12  -->(-)  INT1  |----> y1
+  y3   --- Cc13 --->|         |
+                    +---------+
+                    +---------+
+  y1   --- R21  --->|         |
+  y3   --- R23  -->(-)  INT2  |----> y2
+                    +---------+
+                    +---------+
+  y2   --- R32  --->|         |
+  y3   --- R33  -->(-)  INT3  |----> y3 ---+---> out (converter)
+  y1   --- Cc31 --->|         |            |
+                    +---------+          4 pF
+                                           |
+                                          vss
 
-  ibias --> [ aaf_bias ] --> 5 uA into each op-amp           rng, pd: static CMOS pins
+  vcm   ---> common-mode reference of the three op-amps (gates only)
+  ibias ---> aaf_bias mirror tree ---> 5 uA into each op-amp
+  rng   ---> every integrating and coupling bank
+  pd    ---> aaf_bias and the three op-amps
 ```
 
-## Results
+## 2. Pins
 
-The following table gives the figures of the whole filter on transistors.
-They come from the schematic with estimated wire loads, since no block is
-drawn yet, in one run of `signoff run signoff/aaf.toml` that ended
-`SIGNOFF OPEN`. Each figure is the worst over the corners tt, slow_cold and
-fast_hot, or over 30 mismatch samples at tt where the row says so, and the
-tt column gives the typical corner alone.
+The filter has the pins in the following table. The source resistance and
+the load are part of the design: Rin is the derived input resistance less
+the source's 5 kOhm per side, and INT3 is compensated for 4 pF per side.
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| inp, inn | analog input | common mode at vcm, 1 Vpp differential nominal | from a source of 5 kOhm per side |
+| outp, outn | analog output | common mode at vcm | to the converter's sampling network, 4 pF per side |
+| vcm | analog input | vdd/2, range vdd/2 - 50 mV to vdd/2 + 50 mV | driven by the converter, loads gates only |
+| ibias | current input | 2 uA sourced into the pin | from the chip's bias generator, switched to vss in power-down |
+| rng | CMOS input, static | 1 selects the 40 kHz range, 0 the 10 kHz range | |
+| pd | CMOS input, static | 1 powers the filter down | |
+
+The control block aaf_ctrl, which adds clk, rst_n and the ready flag, is not
+built yet.
+
+## 3. Operating conditions
+
+The filter is specified over the conditions in the following table.
+
+| Quantity | Minimum | Nominal | Maximum |
+|---|---|---|---|
+| Supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -20 C | 27 C | 85 C |
+| vcm | vdd/2 - 50 mV | vdd/2 | vdd/2 + 50 mV |
+| Source resistance, per side | | 5 kOhm | |
+| Load, per side | | 4 pF | |
+| Bias current into ibias | | 2 uA | |
+
+Every row is judged at the five corners in the following table. The last
+two set the passives against the transistors, because the nulling
+resistor's poly part follows the resistor corner while the second stage's
+gm follows the MOS corner. Mismatch rows take 30 fixed seeds at tt.
+
+| Corner | MOS | vdd | Temperature | Resistors and MIM |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| slow_cold | ss | 1.62 V | -20 C | high |
+| fast_hot | ff | 1.98 V | 85 C | low |
+| slow_cold_rc_fast | ss | 1.62 V | -20 C | low |
+| fast_hot_rc_slow | ff | 1.98 V | 85 C | high |
+
+The remaining crossings of these ranges are run outside CI by
+`make crossings`, and their results are recorded in `doc/crossings.rst`.
+
+## 4. Results
+
+The following table gives the figures of the whole filter on transistors,
+keyed by row name. They are from an earlier run: `signoff run
+signoff/aaf.toml` on the schematic with estimated wire loads, recorded in
+commit a63e792, which ended `SIGNOFF OPEN`. That run had three corners (tt,
+slow_cold and fast_hot) and an integrator circuit that has since changed,
+so rows added later have no figure in it. Each worst figure is over the
+corners, or over 30 mismatch samples at tt where the row has samples.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -45,31 +106,57 @@ tt column gives the typical corner alone.
 | ripple_40k | at most 0.8 dB | 0.473 dB | 0.487 dB | fast_hot | met |
 | ripple_10k_mismatch | at most 0.8 dB | | 0.416 dB | tt, sample 19 of 30 | met |
 | ripple_40k_mismatch | at most 0.8 dB | | 0.478 dB | tt, sample 26 of 30 | met |
-| atten_10k, from 3 edges to 1 MHz | at least 38 dB | 41.47 dB | 41.24 dB | fast_hot | met |
-| atten_40k, from 3 edges to 1 MHz | at least 38 dB | 41.73 dB | 41.55 dB | fast_hot | met |
+| atten_10k | at least 38 dB | 41.47 dB | 41.24 dB | fast_hot | met |
+| atten_40k | at least 38 dB | 41.73 dB | 41.55 dB | fast_hot | met |
 | f3db_ratio | 3.92 to 4.08 | 4.008 | 4.010 | slow_cold | met |
-| offset_mismatch, worse range | at most 10 mV | | 5.82 mV | tt, sample 11 of 30 | met |
-| thd_40k, 1 kHz, 1 Vpp | at most -60 dB | -123.8 dB | -121.5 dB | slow_cold | met |
-| noise_10k, 10 Hz to 40 kHz | at most 120 uVrms | 55.6 uVrms | 63.3 uVrms | fast_hot | met |
-| noise_40k, 10 Hz to 40 kHz | at most 120 uVrms | 77.8 uVrms | 78.8 uVrms | fast_hot | met |
-| power_10k, power_40k | at most 750 uW | 590 uW | 590 uW | tt | met |
-| function_gain_typical, 1 kHz tone | at most 1 dB | 0.041 dB | 0.041 dB | tt | met |
-| function_atten_typical, tone at 5 edges | at least 38 dB | 42.46 dB | 42.46 dB | tt | met |
+| offset_mismatch | at most 10 mV | | 5.82 mV | tt, sample 11 of 30 | met |
+| thd_40k | at most -60 dB | -123.8 dB | -121.5 dB | slow_cold | met |
+| noise_10k | at most 120 uVrms | 55.6 uVrms | 63.3 uVrms | fast_hot | met |
+| noise_40k | at most 120 uVrms | 77.8 uVrms | 78.8 uVrms | fast_hot | met |
+| power_10k | at most 750 uW | 590 uW | 590 uW | tt | met |
+| power_40k | at most 750 uW | 590 uW | 590 uW | tt | met |
+| function_gain_typical | at most 1 dB | 0.041 dB | 0.041 dB | tt | met |
+| function_atten_typical | at least 38 dB | 42.46 dB | 42.46 dB | tt | met |
 | function_gain | at most 1 dB | 0.041 dB | 0.051 dB | slow_cold | met |
 | function_atten | at least 38 dB | 42.46 dB | 41.84 dB | slow_cold | met |
+| function_gain_vcm | at most 1 dB | | | | not in that run |
+| function_atten_vcm | at least 38 dB | | | | not in that run |
 | stability_dm | at least 60 deg | 71.0 deg | 69.9 deg | slow_cold | met |
 | stability_cm | at least 45 deg | 62.9 deg | 58.9 deg | fast_hot | met |
-| startup, output common mode within 10 mV | at most 50 us | 1.0 us | 14.2 us | slow_cold | met |
-| sample_error, end of the 1.25 us acquisition (project row) | at most 0.5 mV | 0.055 mV | 0.055 mV | tt | met |
-| sample_recovery, to 0.5 mV (project row) | at most 1250 ns | 129 ns | 137 ns | slow_cold | met |
-| model_edge, model_2edge | at most 0.5 dB | | none | | pending, the model is not built |
-| logic rows | | | none | | pending, aaf_ctrl is not built |
-| f3db_10k_untrimmed, f3db_40k_untrimmed (stretch) | within 25% | -0.01% and +0.19% | +23.7% and +24.0% | fast_hot | met |
-| ripple_10k_tight, ripple_40k_tight (stretch) | at most 0.5 dB | 0.413 and 0.473 dB | 0.415 and 0.487 dB | fast_hot | met |
+| stability_gm | at least 10 dB | | | | not in that run |
+| startup | at most 50 us | 1.0 us | 14.2 us | slow_cold | met, but from a precharged filter |
+| startup_dm | at most 50 us | | | | not in that run |
+| cm_error | at most 2 mV | | | | not in that run |
+| cm_error_mismatch | at most 5 mV | | | | not in that run |
+| sample_error | at most 0.5 mV | 0.055 mV | 0.055 mV | tt | met |
+| sample_recovery | at most 1250 ns | 129 ns | 137 ns | slow_cold | met |
+| model_edge, model_2edge | at most 0.5 dB | | | | pending, the model is not built |
+| logic rows | | | | | pending, aaf_ctrl is not built |
+| f3db_10k_untrimmed (stretch) | -25% to +25% | -0.01% | +23.7% | fast_hot | met |
+| f3db_40k_untrimmed (stretch) | -25% to +25% | +0.19% | +24.0% | fast_hot | met |
+| ripple_10k_tight (stretch) | at most 0.5 dB | 0.413 dB | 0.415 dB | fast_hot | met |
+| ripple_40k_tight (stretch) | at most 0.5 dB | 0.473 dB | 0.487 dB | fast_hot | met |
 
-The startup bench of the same run, on the same schematic, also prints how
-long the differential output takes to settle within 0.5 mV, which the ready delay of aaf_ctrl will
-have to cover. The following table gives those figures in us.
+The startup figure of that run came from the supply ramps, whose nodesets
+then acted as initial conditions, so it measured recovery from a precharged
+filter. The startup bench now starts every ramp from 0 V and fails if any
+node does not.
+
+THD covers transistor distortion only. The kit's res_high_po model has its
+voltage coefficient left out and its cap_mim_m3_1 model is linear, so
+neither adds distortion in simulation.
+
+Everything not built yet stands in `signoff/pending`, which CI prints.
+
+## 5. Ready delay
+
+The ready flag of aaf_ctrl must rise only after the filter has settled.
+Its delay is sized from the worst settling to 0.5 mV (half an LSB of the
+converter at 1 V differential full scale) that the startup bench prints
+over the five corners, after pd release in both ranges (settle_pd_10k_us,
+settle_pd_40k_us) and after a range change (settle_range_us). Each count
+covers that settling at the highest clk frequency with at least 20% margin.
+aaf_ctrl is not built yet. The earlier run gave the following figures in us.
 
 | Event | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -77,18 +164,20 @@ have to cover. The following table gives those figures in us.
 | pd released after a long power-down, 0.5 V DC input, 40 kHz range | 81 | 97 | 65 |
 | range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 199 | 245 | 130 |
 
-Everything not built yet stands in `signoff/pending`, which CI prints.
+## 6. Use
 
-## Use
+The main job and the tests are run by the first two commands in the
+following table.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the leaf netlists and runs every bench at tt, then prints one results table (the main job) |
+| `make typical` | Builds the leaf netlists, runs every bench at tt and prints one table of the rows, keyed by row name (the main job) |
 | `make test` | Checks that the derivation's generated files are current and runs the derivation and measurement tests |
+| `make crossings` | Runs the shortest benches at the crossings beyond the five corners and writes `build/crossings.md` |
 | `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample |
 | `bash .ci/run` | What CI runs on a clean clone |
 
-## Tools
+## 7. Tools
 
 The project needs ngspice 45, xschem, Python 3 with numpy, scipy and pytest,
 the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command
@@ -97,15 +186,17 @@ holds each figure to the specification's limits. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list.
 
-## Layout of the sources
+## 8. Layout of the sources
+
+The sources are arranged as in the following table.
 
 | Path | Contents |
 |---|---|
 | `design/leapfrog.py` | Derivation of the ladder, the state equations, the scaling and every component value |
 | `design/aaf_values.json`, `spice/aaf_passives.spice` | Generated by `design/leapfrog.py` |
-| `xschem/` | Leaf cells aaf_ota (written by `aaf_ota_schematic.py`), aaf_bank and aaf_bias |
+| `xschem/` | Leaf cells aaf_ota (written by `aaf_ota_schematic.py`), aaf_bank, aaf_intbank and aaf_bias |
 | `spice/` | Integrators aaf_int1, aaf_int2, aaf_int3 and the top level aaf_top, hand-written |
-| `benches/` | ngspice benches, their measurement scripts and single-cell checks |
+| `benches/` | ngspice benches, their measurement scripts, the crossing configuration and single-cell checks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the derivation and the measurements, cases and planted faults |
-| `doc/` | Review record and design notes |
+| `doc/` | Review record, crossing results and design notes |
