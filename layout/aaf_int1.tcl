@@ -12,16 +12,16 @@ set cc_unit       10.5366
 
 # Op-amp, from aaf_ota: kit device, total width, length and fingers
 array set ota_size {
-    input       {nfet_01v8_lvt  96    2     8}
-    tail        {nfet_01v8      24    3     2}
-    sink        {nfet_01v8      96    3     8}
-    bias        {nfet_01v8      12    3     1}
-    cmpair      {nfet_01v8_lvt  48    2     4}
-    cmtail      {nfet_01v8      24    3     2}
-    null        {nfet_01v8_lvt  14    0.5   2}
-    nulldiode   {nfet_01v8_lvt  8     0.5   1}
-    nullsink    {nfet_01v8      24    3     2}
-    kicksink    {nfet_01v8      18    3     1}
+    input       {nfet_01v8      192   1     8}
+    tail        {nfet_01v8      48    1.5   2}
+    sink        {nfet_01v8      192   1.5   8}
+    bias        {nfet_01v8      24    1.5   1}
+    cmpair      {nfet_01v8      192   1     8}
+    cmtail      {nfet_01v8      48    1.5   2}
+    null        {nfet_01v8      20    0.5   2}
+    nulldiode   {nfet_01v8      8     0.5   1}
+    nullsink    {nfet_01v8      48    1.5   2}
+    kicksink    {nfet_01v8      36    1.5   1}
     aid         {nfet_01v8      0.42  4     1}
     pdinvn      {nfet_01v8      0.5   0.15  1}
     pdn         {nfet_01v8      1     0.15  1}
@@ -35,7 +35,7 @@ array set ota_size {
 }
 set rsense_length  100
 set rsense_units   5
-set comp_side      23.5
+set comp_side      26
 set sense_side     16
 
 # ---------------------------------------------------------------- drawing helpers
@@ -448,29 +448,119 @@ set ota_x         75
 set device_gap    2.4
 set track_step    0.8
 
-# channel: y of its first track, direction of the rest, nets in order
-set channels_ota {
-    c {-26.66 -1 {cmgate cmref pdb pd drivep driven kick oap oan zgate rep}}
-    b {-50.57 -1 {ainp ainn tail drivep driven zgate zerop zeron sense vcm cmgate cmref}}
-    a {-75.37 -1 {ib kick pd pdb tail drivep driven oap oan cmtail rep zgate}}
+# name       size        share  gate    drain        source   drain to  source to
+set ota_rows(n1) {
+    {aidp       aid         whole  kick    drivep       vss      a  rail}
+    {kicksink   kicksink    whole  ib      kick         vss      a  rail}
+    {sinkp      sink        whole  ib      oap          vss      a  rail}
+    {bias       bias        whole  ib      ib           vss      a  rail}
+    {tail       tail        whole  ib      tail         vss      a  rail}
+    {cmtail     cmtail      whole  ib      cmtail       vss      a  rail}
+    {nullsink   nullsink    whole  ib      rep          vss      a  rail}
+    {sinkn      sink        whole  ib      oan          vss      a  rail}
+    {aidn       aid         whole  kick    driven       vss      a  rail}
+    {pdinvn     pdinvn      whole  pd      pdb          vss      a  rail}
+    {pdbias     pdn         whole  pd      ib           vss      a  rail}
+    {pdkick     pdn         whole  pd      kick         vss      a  rail}
+    {pdnull     pdn         whole  pd      zgate        vss      a  rail}
 }
-foreach {channel first step nets} [join $channels_ota] {
-    set index 0
-    foreach net $nets {
-        set track_at($channel,$net) [expr {$first + $step * $track_step * $index}]
-        incr index
+set ota_rows(n2) {
+    {inpdum1    input       dummy}
+    {inpa       input       half   ainp    drivep       tail     b  b}
+    {inna       input       half   ainn    driven       tail     b  b}
+    {inpdum2    input       dummy}
+    2
+    {cmdum1     cmpair      dummy}
+    {cmsensea   cmpair      half   sense   cmgate       cmtail   b  a}
+    {cmrefa     cmpair      half   vcm     cmref        cmtail   b  a}
+    {cmrefb     cmpair      half   vcm     cmref        cmtail   b  a}
+    {cmsenseb   cmpair      half   sense   cmgate       cmtail   b  a}
+    {cmdum2     cmpair      dummy}
+    2
+    {nullp      null        whole  zgate   drivep       zerop    b  b}
+    {nulln      null        whole  zgate   driven       zeron    b  b}
+    {nulldiode  nulldiode   whole  zgate   zgate        rep      b  a}
+}
+set ota_rows(n3) {
+    {inndum1    input       dummy}
+    {innb       input       half   ainn    driven       tail     b  b}
+    {inpb       input       half   ainp    drivep       tail     b  b}
+    {inndum2    input       dummy}
+}
+set ota_rows(p1) {
+    {loaddum1   load        dummy}
+    {loadpa     load        half   cmgate  drivep       vdd      c  rail}
+    {loadna     load        half   cmgate  driven       vdd      c  rail}
+    {loadnb     load        half   cmgate  driven       vdd      c  rail}
+    {loadpb     load        half   cmgate  drivep       vdd      c  rail}
+    {loaddum2   load        dummy}
+    2
+    {diodedum1  diode       dummy}
+    {diodega    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodera    diode       half   cmref   cmref        vdd      c  rail}
+    {dioderb    diode       half   cmref   cmref        vdd      c  rail}
+    {diodegb    diode       half   cmgate  cmgate       vdd      c  rail}
+    {diodedum2  diode       dummy}
+    2
+    {kicksource kicksource  whole  cmref   kick         vdd      c  rail}
+    {nullsource nullsource  whole  cmref   zgate        vdd      c  rail}
+    {replica    replica     whole  rep     rep          vdd      c  rail}
+    {pdinvp     pdp         whole  pd      pdb          vdd      c  rail}
+    {pdgate     pdp         whole  pdb     cmgate       vdd      c  rail}
+    {pdref      pdp         whole  pdb     cmref        vdd      c  rail}
+    {pddrivep   pdp         whole  pdb     drivep       vdd      c  rail}
+    {pddriven   pdp         whole  pdb     driven       vdd      c  rail}
+    {outp       out         whole  drivep  oap          vdd      c  rail}
+    {outn       out         whole  driven  oan          vdd      c  rail}
+}
+
+# channel nets, top track first
+array set channel_nets {
+    c {cmgate cmref pdb pd drivep driven kick oap oan zgate rep}
+    b {ainp ainn tail drivep driven zgate zerop zeron sense vcm cmgate cmref}
+    a {cmtail rep ib kick pd pdb tail drivep driven oap oan zgate}
+}
+
+# rail on the bottom edge, channel (p1 on vdd, the rest on vss)
+array set row_bottom  {p1 0  n3 0  n2 1  n1 1}
+array set row_channel {p1 c  n3 b  n2 b  n1 a}
+
+# Rows and channels are stacked down from the p1 rail. A row is as tall as
+# its widest finger, and a channel keeps 1 um above its first track and
+# 1.4 um below its last.
+proc row_height {row} {
+    global ota_rows ota_size
+    set height 0
+    foreach entry $ota_rows($row) {
+        if {[llength $entry] == 1} continue
+        lassign $ota_size([lindex $entry 1]) type width length fingers
+        set frame [expr {[string match p* $type] ? 1.66 : 1.57}]
+        set height [expr {max($height, double($width) / $fingers + $frame)}]
     }
+    return $height
 }
+proc place_channel {channel first} {
+    global channel_nets track_at track_step
+    set y $first
+    foreach net $channel_nets($channel) {
+        set track_at($channel,$net) $y
+        set y [expr {$y - $track_step}]
+    }
+    return [expr {$y + $track_step - 1.4}]
+}
+set row_rail(p1) -14.0
+set row_rail(n3) [place_channel c [expr {$row_rail(p1) - [row_height p1] - 1.0}]]
+set floor_b      [place_channel b [expr {$row_rail(n3) - [row_height n3] - 1.0}]]
+set row_rail(n2) [expr {$floor_b - [row_height n2]}]
+set floor_a      [place_channel a [expr {$row_rail(n2) - 1.0}]]
+set row_rail(n1) [expr {$floor_a - [row_height n1]}]
+
 proc track {channel net x} {
     global track_at track_span
     lappend track_span($channel,$net) $x
     return $track_at($channel,$net)
 }
 
-# rail y, rail on the bottom edge, channel (p1 on vdd, the rest on vss)
-array set row_rail    {p1 -14.0  n3 -36.0  n2 -74.37  n1 -105.17}
-array set row_bottom  {p1 0      n3 0      n2 1       n1 1}
-array set row_channel {p1 c      n3 b      n2 b       n1 a}
 
 # Device piece, with its outline's west edge at x. Share is whole, half or
 # dummy. Sources and drains go to the row's rail or to a channel.
@@ -565,70 +655,8 @@ proc ota_row {row x entries} {
     set row_east($row) $x
 }
 
-# name       size        share  gate    drain        source   drain to  source to
-ota_row n1 $ota_x {
-    {aidp       aid         whole  kick    drivep       vss      a  rail}
-    {kicksink   kicksink    whole  ib      kick         vss      a  rail}
-    {sinkp      sink        whole  ib      oap          vss      a  rail}
-    {bias       bias        whole  ib      ib           vss      a  rail}
-    {tail       tail        whole  ib      tail         vss      a  rail}
-    {cmtail     cmtail      whole  ib      cmtail       vss      a  rail}
-    {nullsink   nullsink    whole  ib      rep          vss      a  rail}
-    {sinkn      sink        whole  ib      oan          vss      a  rail}
-    {aidn       aid         whole  kick    driven       vss      a  rail}
-    {pdinvn     pdinvn      whole  pd      pdb          vss      a  rail}
-    {pdbias     pdn         whole  pd      ib           vss      a  rail}
-    {pdkick     pdn         whole  pd      kick         vss      a  rail}
-    {pdnull     pdn         whole  pd      zgate        vss      a  rail}
-}
-ota_row n2 $ota_x {
-    {inpdum1    input       dummy}
-    {inpa       input       half   ainp    drivep       tail     b  b}
-    {inna       input       half   ainn    driven       tail     b  b}
-    {inpdum2    input       dummy}
-    2
-    {cmdum1     cmpair      dummy}
-    {cmsensea   cmpair      half   sense   cmgate       cmtail   b  a}
-    {cmrefa     cmpair      half   vcm     cmref        cmtail   b  a}
-    {cmrefb     cmpair      half   vcm     cmref        cmtail   b  a}
-    {cmsenseb   cmpair      half   sense   cmgate       cmtail   b  a}
-    {cmdum2     cmpair      dummy}
-    2
-    {nullp      null        whole  zgate   drivep       zerop    b  b}
-    {nulln      null        whole  zgate   driven       zeron    b  b}
-    {nulldiode  nulldiode   whole  zgate   zgate        rep      b  a}
-}
-ota_row n3 $ota_x {
-    {inndum1    input       dummy}
-    {innb       input       half   ainn    driven       tail     b  b}
-    {inpb       input       half   ainp    drivep       tail     b  b}
-    {inndum2    input       dummy}
-}
-ota_row p1 $ota_x {
-    {loaddum1   load        dummy}
-    {loadpa     load        half   cmgate  drivep       vdd      c  rail}
-    {loadna     load        half   cmgate  driven       vdd      c  rail}
-    {loadnb     load        half   cmgate  driven       vdd      c  rail}
-    {loadpb     load        half   cmgate  drivep       vdd      c  rail}
-    {loaddum2   load        dummy}
-    2
-    {diodedum1  diode       dummy}
-    {diodega    diode       half   cmgate  cmgate       vdd      c  rail}
-    {diodera    diode       half   cmref   cmref        vdd      c  rail}
-    {dioderb    diode       half   cmref   cmref        vdd      c  rail}
-    {diodegb    diode       half   cmgate  cmgate       vdd      c  rail}
-    {diodedum2  diode       dummy}
-    2
-    {kicksource kicksource  whole  cmref   kick         vdd      c  rail}
-    {nullsource nullsource  whole  cmref   zgate        vdd      c  rail}
-    {replica    replica     whole  rep     rep          vdd      c  rail}
-    {pdinvp     pdp         whole  pd      pdb          vdd      c  rail}
-    {pdgate     pdp         whole  pdb     cmgate       vdd      c  rail}
-    {pdref      pdp         whole  pdb     cmref        vdd      c  rail}
-    {pddrivep   pdp         whole  pdb     drivep       vdd      c  rail}
-    {pddriven   pdp         whole  pdb     driven       vdd      c  rail}
-    {outp       out         whole  drivep  oap          vdd      c  rail}
-    {outn       out         whole  driven  oan          vdd      c  rail}
+foreach row {n1 n2 n3 p1} {
+    ota_row $row $ota_x $ota_rows($row)
 }
 
 # ---------------------------------------------------------------- op-amp crossings
@@ -659,7 +687,7 @@ foreach net $crossing_nets {
 # compensation pair takes its top plate over the north edge of the first.
 
 set passive_x [expr {$zone_x + 1.6 * [llength $crossing_nets] + 2.0}]
-set passive_y -126
+set passive_y $row_rail(n1)
 set lead_step 1.6
 
 proc resistor_end {name unit end} {
@@ -722,10 +750,10 @@ set lead_ends(oap)   [list [mim_lead oap   ccp     bottom 4]]
 set lead_ends(zerop) [list [mim_lead zerop ccp     top    18]]
 set lead_ends(oan)   [list [mim_lead oan   ccn     bottom 4]]
 set lead_ends(zeron) [list [mim_lead zeron ccn     top    18]]
-set lead_ends(outp)  [list [mim_lead outp  csensep bottom 3]]
-set lead_ends(sense) [list [mim_lead sense csensep top    11]]
-set lead_ends(outn)  [list [mim_lead outn  csensen bottom 3]]
-lappend lead_ends(sense) [mim_lead sense csensen top 11]
+set lead_ends(outp)  [list [mim_lead outp  csensep bottom 13]]
+set lead_ends(sense) [list [mim_lead sense csensep top    5]]
+set lead_ends(outn)  [list [mim_lead outn  csensen bottom 13]]
+lappend lead_ends(sense) [mim_lead sense csensen top 5]
 
 # channel tracks carried east onto the leads
 foreach {channel net} {a oap a oan b zerop b zeron b sense} {
@@ -787,7 +815,7 @@ foreach key [array names track_span] {
 set vss_x [expr {$ota_x - 3}]
 set vdd_x [expr {$ota_x - 5}]
 foreach row {n1 n2 n3} {
-    set east [expr {$row eq "n1" ? $passive_x - 1 : $row_east($row)}]
+    set east [expr {$row eq "n1" ? $passive_x + 12 : $row_east($row)}]
     hwire metal1 $row_rail($row) $vss_x $east 0.3
     via_stack 1 3 $vss_x $row_rail($row)
 }
@@ -801,12 +829,6 @@ via_stack 1 3 $vdd_x $row_rail(p1)
 set ring_x [expr {$ota_x - 7}]
 tap_ring $ring_x [expr {$passive_y - 2}] [expr {$mim_x + 2 * $comp_side + 7}] [expr {$row_rail(p1) + 1.5}]
 hwire metal1 $row_rail(n1) $ring_x $vss_x 0.3
-
-# passive rings onto the n1 rail
-hwire metal1 $passive_y [expr {$passive_x - 1}] [expr {$passive_x + 12}] 0.3
-vwire metal2 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}] $row_rail(n1) 0.3
-put_via via1 [expr {$passive_x - 1}] [expr {$passive_y - 0.1}]
-put_via via1 [expr {$passive_x - 1}] $row_rail(n1)
 
 # supplies to the straps
 vwire metal2 $strap_vss [expr {$row_rail(n1) - 1.0}] 0 2.0
