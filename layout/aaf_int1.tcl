@@ -441,8 +441,8 @@ vwire metal2 $strap_rng 5 $array_north 0.5
 # devices are drawn as halves with dummies at the ends of their group: the
 # input pair is a common-centroid quad over rows n2 and n3, and the loads
 # and the CMFB pair are interdigitated. A half keeps the finger width of the
-# whole, because the kit picks its model bin by finger width; the CMFB diode
-# loads have one finger, so they stay whole, side by side between dummies.
+# whole, because the kit picks its model bin by finger width, so the CMFB
+# diode loads are split into single fingers.
 
 set ota_x         75
 set device_gap    2.4
@@ -514,7 +514,9 @@ set ota_rows(p1) {
     {outn       out         whole  driven  oan          vdd      c  rail}
 }
 
-# channel nets, top track first
+# Channel nets, top track first. Only cmtail and rep come down into channel
+# a from n2, so they take its top tracks and no riser from n1 can cross one
+# from n2.
 array set channel_nets {
     c {cmgate cmref pdb pd drivep driven kick oap oan zgate rep}
     b {ainp ainn tail drivep driven zgate zerop zeron sense vcm cmgate cmref}
@@ -560,7 +562,6 @@ proc track {channel net x} {
     lappend track_span($channel,$net) $x
     return $track_at($channel,$net)
 }
-
 
 # Device piece, with its outline's west edge at x. Share is whole, half or
 # dummy. Sources and drains go to the row's rail or to a channel.
@@ -812,6 +813,7 @@ foreach key [array names track_span] {
     hwire metal2 $track_at($key) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] 0.3
 }
 
+# rails, n1 carried on under the resistor rings
 set vss_x [expr {$ota_x - 3}]
 set vdd_x [expr {$ota_x - 5}]
 foreach row {n1 n2 n3} {
