@@ -41,7 +41,7 @@ def read_run(top, run):
 
     rows = [match.groups() for match in map(ROW.match, log.read_text().splitlines()) if match]
     figures = {}
-    for simulation in sorted((folder / "spec" / bench).glob("*")):
+    for simulation in sorted((folder / "spec" / bench).glob("*"), key=_natural):
         printed = {}
         for name in LOGS:
             path = simulation / name
@@ -52,6 +52,11 @@ def read_run(top, run):
         if printed:
             figures[simulation.name] = printed
     return bench, corner, int(code), rows, figures
+
+
+def _natural(path):
+    """Sort key that puts sample_2 before sample_10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", path.name)]
 
 
 def collect(top):

@@ -1,0 +1,280 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst        Results of the runs at the corner crossings
+.. ---------------------------------------------------------------------------
+
+=========================
+Vetleap corner crossings
+=========================
+
+The five sign-off corners take the supply, temperature, process and
+passives to two ends together, plus the two corners with the passives set
+against the transistors. The specification's ranges allow further
+crossings, which are run once outside CI by ``make crossings``. Each block's
+shortest benches (stab, startup, ac, tran, thd and noise) run once at every
+crossing, and the startup bench runs with 10 fixed mismatch seeds at
+slow_cold, where the output common-mode error is largest. The corners are
+defined in ``benches/crossings.toml``, which adds them to the sign-off
+configuration. The tran bench also runs with vcm at both ends of its range,
+because its vcm rows are judged wherever it runs.
+
+1. Crossings
+============
+
+The crossings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 14 20
+
+   * - Crossing
+     - MOS
+     - vdd
+     - Temperature
+     - Resistors and MIM
+   * - fast_cold_low_supply
+     - ff
+     - 1.62 V
+     - -20 C
+     - low
+   * - fast_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - slow_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - slow_hot_rc_fast
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - fast_cold_rc_slow
+     - ff
+     - 1.98 V
+     - -20 C
+     - high
+
+2. Results
+==========
+
+The figures below come from one run of ``make crossings`` at commit
+1a05c99, on the schematic with estimated wire loads and the op-amp of the
+first circuit. It took 46 minutes with two runs at a time, and
+``build/crossings.md`` holds every row and every printed figure. The
+following table gives the main figures at each crossing. The gain margin,
+the ready-delay figures and the -3 dB error are the worst of both ranges
+where the bench prints one for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - fast_cold_low_supply
+     - fast_hot_low_supply
+     - slow_hot
+     - slow_hot_rc_fast
+     - fast_cold_rc_slow
+   * - pm_dm_deg (at least 60)
+     - 60.51
+     - 67.21
+     - 74.35
+     - 65.51
+     - 74.42
+   * - pm_cm_deg (at least 45)
+     - 54.94
+     - 56.99
+     - 69.29
+     - 55.15
+     - 68.83
+   * - gm_db (at least 10)
+     - 10.16
+     - 8.38
+     - 6.91
+     - 8.94
+     - 7.36
+   * - cm_settle_us (at most 50)
+     - 1.01
+     - 0.94
+     - 1.18
+     - 1.04
+     - 1.06
+   * - dm_settle_us (at most 50)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - settle_pd_10k_us
+     - 243.9
+     - 257.4
+     - 408.3
+     - 240.8
+     - 413.5
+   * - settle_pd_40k_us
+     - 61.8
+     - 71.0
+     - 103.0
+     - 66.7
+     - 104.1
+   * - settle_range_us
+     - 122.5
+     - 129.8
+     - 261.1
+     - 120.8
+     - 264.8
+   * - ripple_10k_db (at most 0.8)
+     - 0.412
+     - 0.414
+     - 0.411
+     - 0.413
+     - 0.411
+   * - ripple_40k_db (at most 0.8)
+     - 0.476
+     - 0.490
+     - 0.478
+     - 0.497
+     - 0.460
+   * - atten_10k_db (at least 38)
+     - 41.32
+     - 41.30
+     - 41.56
+     - 41.29
+     - 41.60
+   * - atten_40k_db (at least 38)
+     - 41.62
+     - 41.66
+     - 41.90
+     - 41.68
+     - 41.84
+   * - f3db_ratio (3.92 to 4.08)
+     - 4.009
+     - 4.009
+     - 4.010
+     - 4.010
+     - 4.007
+   * - f3db error, % (stretch, within 25)
+     - +31.3
+     - +24.4
+     - -21.8
+     - +33.1
+     - -22.8
+   * - gain_error_db (at most 1)
+     - 0.037
+     - 0.037
+     - 0.054
+     - 0.038
+     - 0.054
+   * - stop_atten_db (at least 38)
+     - 49.41
+     - 46.55
+     - 41.95
+     - 50.38
+     - 41.97
+   * - thd_db (at most -60)
+     - -121.2
+     - -118.7
+     - -118.9
+     - -118.7
+     - -127.7
+   * - noise_10k_uvrms (at most 120)
+     - 53.7
+     - 63.6
+     - 58.2
+     - 63.6
+     - 49.1
+   * - noise_40k_uvrms (at most 120)
+     - 64.8
+     - 79.0
+     - 91.8
+     - 76.4
+     - 77.4
+
+With vcm 50 mV below and above vdd/2 the gain error and the stop-tone
+rejection moved by less than 0.001 dB and 0.01 dB at every crossing. THD
+covers transistor distortion only, because the kit's resistor and MIM
+models add none.
+
+The startup bench with 10 mismatch seeds at slow_cold gave the figures in
+the following table. A record that never settles is given its whole span
+after the event (680 us after a release, 200 us in the ramp runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Seed
+     - cm_settle_us (at most 50)
+     - dm_settle_us (at most 50)
+   * - nominal
+     - 1.52
+     - 0
+   * - 1
+     - 1.50
+     - 0.80
+   * - 2
+     - 680
+     - 0.63
+   * - 3
+     - 200
+     - 0.62
+   * - 4
+     - 680
+     - 0.81
+   * - 5
+     - 680
+     - 0
+   * - 6
+     - 680
+     - 0
+   * - 7
+     - 680
+     - 0
+   * - 8
+     - 1.65
+     - 0.80
+   * - 9
+     - 680
+     - 0
+   * - 10
+     - 680
+     - 0
+
+3. Rows missed
+==============
+
+The run missed the following rows. Each is listed against the review
+finding that covers it, and ``make crossings`` is run again on the final
+circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - Where and how far
+     - Cause
+   * - stability_gm
+     - INT2 in the 10 kHz range at four crossings: 6.91 dB at slow_hot,
+       7.36 dB at fast_cold_rc_slow, 8.38 dB at fast_hot_low_supply and
+       8.94 dB at slow_hot_rc_fast. fast_cold_low_supply gave 10.16 dB.
+     - compensation of the first op-amp (review finding 13)
+   * - startup_mismatch_slow_cold
+     - 8 of the 10 seeds never bring every integrator's common mode within
+       10 mV of vcm
+     - output common-mode error of the first op-amp's CMFB (review finding
+       12)
+   * - f3db_10k_untrimmed, f3db_40k_untrimmed (stretch)
+     - +31.0% and +31.3% at fast_cold_low_supply, +32.7% and +33.1% at
+       slow_hot_rc_fast
+     - fast passives with a MOS corner that narrows the poly width; the
+       rows gate nothing and the trim DAC is later work
+
+The settling after pd release and after a range change is longest at
+fast_cold_rc_slow (413.5 us, 104.1 us and 264.8 us), longer than at
+slow_cold in the sign-off corners. The ready delay is sized from the five
+sign-off corners as stated in section 5 of the Vetleap README, so these
+figures show the margin that its 20% must also cover.
