@@ -14,7 +14,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* rng 0 is the 10 kHz range, rng 1 the 40 kHz range
+* rng 0 is the 10 kHz range, rng 1 the 40 kHz range. The post script fails
+* the run unless every output sits within 20 mV of vcm at the operating point.
 foreach rv 0 1
   set range = _10k
   if $rv > 0
@@ -23,19 +24,14 @@ foreach rv 0 1
   alterparam rngv = $rv
   reset
   op
-  * Outputs within 20 mV of vcm, so not the state latched at vss
-  let op_dev = vector(6)
-  let op_dev[0] = abs(v(xdut.y1p) - v(vcm))
-  let op_dev[1] = abs(v(xdut.y1n) - v(vcm))
-  let op_dev[2] = abs(v(xdut.y2p) - v(vcm))
-  let op_dev[3] = abs(v(xdut.y2n) - v(vcm))
-  let op_dev[4] = abs(v(outp) - v(vcm))
-  let op_dev[5] = abs(v(outn) - v(vcm))
-  let op_worst_mv = 1000 * vecmax(op_dev)
-  echo "op_dev{$range}_mv = $&op_worst_mv"
-  if op_worst_mv > 20
-    echo "Error: an integrator output sits $&op_worst_mv mV away from vcm"
-  end
+  let op_vcm = v(vcm)
+  let op_y1p = v(xdut.y1p)
+  let op_y1n = v(xdut.y1n)
+  let op_y2p = v(xdut.y2p)
+  let op_y2n = v(xdut.y2n)
+  let op_y3p = v(outp)
+  let op_y3n = v(outn)
+  wrdata ac_rng{$rv}_op.dat op_vcm op_y1p op_y1n op_y2p op_y2n op_y3p op_y3n
 
   ac dec 100 10 2meg
   let gain = db(v(outp) - v(outn))

@@ -391,16 +391,27 @@ def power_report(records, window=POWER_WINDOW):
     return report
 
 
+def point_excursion(point, name, limit=OUTPUT_LIMIT):
+    """Largest distance of an integrator output from vcm at an operating point, within limit."""
+    worst = max(abs(point[output] - point["op_vcm"])
+                for _, positive, negative in OP_NODES for output in (positive, negative))
+    if worst > limit:
+        raise MeasureError(f"{name} range: an integrator output sits {1e3 * worst:.1f} mV from vcm, "
+                           f"beyond {1e3 * limit:g} mV")
+    return worst
+
+
+def read_operating_points(pattern):
+    """Operating point of each range from files named by pattern with the range index."""
+    names = ["op_vcm"] + [output for _, positive, negative in OP_NODES for output in (positive, negative)]
+    return {name: read_point(data_dir() / pattern.format(index), names) for index, name in enumerate(RANGE_NAMES)}
+
+
 def noise_report(points, totals, limit=OUTPUT_LIMIT):
     """Output noise of both ranges; points holds the operating point and totals the noise in Vrms."""
     report = {}
     for name in RANGE_NAMES:
-        point = points[name]
-        worst = max(abs(point[output] - point["op_vcm"])
-                    for _, positive, negative in OP_NODES for output in (positive, negative))
-        if worst > limit:
-            raise MeasureError(f"{name} range: an integrator output sits {1e3 * worst:.1f} mV from vcm, "
-                               f"beyond {1e3 * limit:g} mV")
+        worst = point_excursion(points[name], name, limit)
         if not totals[name] > 0.0:
             raise MeasureError(f"{name} range: output noise {totals[name]:g} V is not positive")
         report[f"op_dev_{name}_mv"] = 1e3 * worst
@@ -416,11 +427,14 @@ def noise_report(points, totals, limit=OUTPUT_LIMIT):
 
 def run_ac(args):
     ratio, edges = load_design()
+    report = {f"op_dev_{name}_mv": 1e3 * point_excursion(point, name)
+              for name, point in read_operating_points("ac_rng{}_op.dat").items()}
     sweeps = {}
     for name in RANGE_NAMES:
         frequency, (gain,) = read_wrdata(data_dir() / f"ac_{name}.dat", "frequency", 1)
         sweeps[name] = (frequency, gain)
-    return ac_report(sweeps, ratio, edges)
+    report.update(ac_report(sweeps, ratio, edges))
+    return report
 
 
 def run_thd(args):
@@ -453,11 +467,9 @@ def run_power(args):
 
 
 def run_noise(args):
-    points, totals = {}, {}
-    names = ["op_vcm"] + [name for _, positive, negative in OP_NODES for name in (positive, negative)]
-    for index, range_name in enumerate(RANGE_NAMES):
-        points[range_name] = read_point(data_dir() / f"noise_rng{index}_op.dat", names)
-        totals[range_name] = read_point(data_dir() / f"noise_rng{index}.dat", ["output_total"])["output_total"]
+    points = read_operating_points("noise_rng{}_op.dat")
+    totals = {name: read_point(data_dir() / f"noise_rng{index}.dat", ["output_total"])["output_total"]
+              for index, name in enumerate(RANGE_NAMES)}
     return noise_report(points, totals)
 
 

@@ -60,11 +60,15 @@ def butterworth_f3db(corner):
     return corner * (10 ** 0.3 - 1.0) ** (1.0 / 6.0)
 
 
-def ac_folder(folder, corners):
+def ac_folder(folder, corners, offsets=None):
     frequency = np.logspace(1, 6, 201)
     for name, corner in corners.items():
         write_wrdata(folder / f"ac_{name}.dat", ["frequency", "g"],
                      [frequency, butterworth_db(frequency, corner)])
+    names = ["op_vcm", "op_y1p", "op_y1n", "op_y2p", "op_y2n", "op_y3p", "op_y3n"]
+    for index, name in enumerate(("10k", "40k")):
+        values = [0.9] + [0.9 + (offsets or {}).get((name, output), 0.0) for output in names[1:]]
+        write_wrdata(folder / f"ac_rng{index}_op.dat", ["v(vdd)"] + names, [[1.8]] + [[value] for value in values])
     return folder
 
 
@@ -162,6 +166,30 @@ def test_ac_cli_follows_each_range(tmp_path, corners):
 # ----------------------------------------------------------------------------
 
 
+@pytest.mark.parametrize("name, output", [("10k", "op_y2n"), ("40k", "op_y3p")])
+def test_ac_latched_operating_point_fails(tmp_path, name, output):
+    ac_folder(tmp_path, BUTTER_FC, offsets={(name, output): -0.9})
+    run, figures = run_cli(tmp_path, "ac")
+    assert run.returncode != 0
+    assert "900.0 mV from vcm" in run.stderr
+    assert not figures
+
+
+def test_ac_operating_point_is_printed(tmp_path):
+    run, figures = run_cli(ac_folder(tmp_path, BUTTER_FC, offsets={("40k", "op_y1n"): 0.011}), "ac")
+    assert run.returncode == 0, run.stderr
+    assert figures["op_dev_40k_mv"] == pytest.approx(11.0, rel=1e-6)
+    assert figures["op_dev_10k_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ac_missing_operating_point(tmp_path):
+    ac_folder(tmp_path, BUTTER_FC)
+    (tmp_path / "ac_rng0_op.dat").unlink()
+    run, _ = run_cli(tmp_path, "ac")
+    assert run.returncode != 0
+    assert "ac_rng0_op.dat" in run.stderr
+
+
 def test_ac_missing_file(tmp_path):
     ac_folder(tmp_path, BUTTER_FC)
     (tmp_path / "ac_40k.dat").unlink()
@@ -182,6 +210,7 @@ def test_ac_garbled_line(tmp_path):
 
 
 def test_ac_short_sweep(tmp_path):
+    ac_folder(tmp_path, BUTTER_FC)
     frequency = np.logspace(1, 5.7, 189)
     for name, corner in BUTTER_FC.items():
         write_wrdata(tmp_path / f"ac_{name}.dat", ["frequency", "g"],
