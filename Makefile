@@ -81,7 +81,7 @@ typical: netlists values
 	done; \
 	{ echo "| Row | Result at tt |"; echo "|---|---|"; \
 	  for bench in $(BENCHES); do \
-	      sed -n 's/^row \([^,]*\), \(.*\) at tt$$/| \1 | \2 |/p' build/typical/$$bench.log; \
+	      sed -n 's/^row \([^,]*\), \(.*\) at tt\(.*\)$$/| \1 | \2\3 |/p' build/typical/$$bench.log; \
 	  done; } > build/typical.md; \
 	echo; cat build/typical.md; exit $$failed
 
