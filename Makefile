@@ -93,14 +93,18 @@ typical: netlists values
 CROSSINGS         = fast_cold_low_supply fast_hot_low_supply slow_hot slow_hot_rc_fast fast_cold_rc_slow
 CROSSING_BENCHES  = stab startup ac tran thd noise
 
-crossings: netlists values
+# CROSSING_JOBS runs go at once, and the mismatch seeds of the start-up case
+# share as many.
+CROSSING_JOBS ?= 2
+
+crossings: netlists values layout
 	@rm -rf build/crossings build/crossings.md
 	@mkdir -p build/crossings
-	@{ echo "startup slow_cold 10"; \
+	@{ echo "startup slow_cold 10 $(CROSSING_JOBS)"; \
 	   for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	       echo "$$bench $$corner 0"; done; done; } | \
-	 xargs -P 2 -L 1 sh -c 'run=build/crossings/$$0-$$1; echo "== $$0 at $$1"; \
-	     $(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples $$2 -j 1 --out $$run \
+	       echo "$$bench $$corner 0 1"; done; done; } | \
+	 xargs -P $(CROSSING_JOBS) -L 1 sh -c 'run=build/crossings/$$0-$$1; echo "== $$0 at $$1"; \
+	     $(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples $$2 -j $$3 --out $$run \
 	         > $$run.log 2>&1; echo $$? > $$run.status'
 	$(PYTHON) benches/crossings.py build/crossings --output build/crossings.md; \
 	 status=$$?; cat build/crossings.md; exit $$status

@@ -9,7 +9,9 @@ Vetleap design notes
 Each entry gives a failure met while the filter was designed, its cause and
 its fix. Every figure comes from the schematic with estimated wire loads,
 from a ``signoff sim`` run of the named bench, unless another run is named.
-Nothing here comes from the model or an extracted layout.
+A figure said to be extracted comes from the int1_loop bench of
+``signoff/aaf_int1.toml`` on the extraction of the drawn INT1. Nothing here
+comes from the model.
 
 1. Circuit
 ==========
@@ -91,6 +93,74 @@ measured 2.24 kOhm at slow_cold against 3 kOhm in the single-cell check
 at 1.62 V and -20 C). They were widened to 5 and 10 um, which gives
 1.67 kOhm in the same check.
 
+1.7 Output common mode on non-unit ratios
+-----------------------------------------
+
+The first CMFB balanced its tails (4.3/4) against the 8/4 mirror unit and
+its diodes (4.95/2) against the 16/2 loads, so the output common mode sat
++8.1 mV from vcm at slow_cold and -5.0 mV at fast_hot, and the 16 kOhm
+degeneration took most of the CM loop gain. Every tail, load, diode and
+CMFB device is now built from one NMOS unit (24/1.5) and one PMOS unit
+(20/2.5, two fingers), and the degeneration is gone. The op-amp alone
+(``benches/blocks/ota_check.sp``, run by hand in ngspice with the kit's tt,
+ss and ff sections) then sits 0.11 to 0.28 mV from vcm at tt, ss at -20 C
+and ff at 85 C.
+
+1.8 Tail headroom with standard-threshold devices
+-------------------------------------------------
+
+The first op-amp kept 69 mV of Vds - Vdsat on its main tail at slow_cold.
+A redesign with nfet_01v8_lvt input and CMFB pairs had the headroom, but the
+specification names nfet_01v8 and pfet_01v8 for the op-amp, so the pairs
+went back to nfet_01v8. A scratch ngspice sweep of a pair at ss, 1.62 V,
+-20 C with vcm 50 mV low gave 88 mV with a 96/2 pair and the 24/3 tail,
+and 121 mV with a 192/1 pair and a tail of W/L 32. The NMOS unit became
+24/1.5 (the same 36 um2 as before, with a lower Vdsat), and both pairs are
+192/1 in eight fingers. ``ota_check.sp`` gives 122 mV on the main tail and
+121 mV on the CMFB tail at ss and -20 C with vcm 50 mV low, and 162 mV at
+vcm.
+
+1.9 Gain margin of INT2
+-----------------------
+
+With the replica-biased nulling transistor (20/0.5 in the final cell) the
+differential margins were far above 60 deg, but INT2, which carries no
+external load, kept a shelf of loop gain above the zero. Once the bank's
+bottom-plate estimate was brought down to the extracted value (1.10), the
+stab bench on the schematic gave 8.1 dB of gain margin for INT2 at
+fast_hot with a 14/0.5 nulling transistor. A 28/0.5 transistor lifted it
+to 16 dB but dropped INT3's margin to 54.3 deg at slow_cold_rc_fast. The
+final cell has 20/0.5 with two Miller units of 26 um (2.7 pF), which in the
+same bench gives at least 12.1 dB (INT2, fast_hot) and 65.6 deg (INT3,
+10 kHz range, slow_cold_rc_fast). The loop's unity-gain frequency fell to
+5 to 8 MHz, so the 40 kHz ripple rose to about 0.52 dB against 0.47 dB.
+
+1.10 Bottom-plate estimates four times too high
+-----------------------------------------------
+
+The banks estimated each MIM bottom plate at 0.1 fF/um2, 1.2 pF on every
+integrator output, where Magic's extraction of INT1 gives about 0.3 pF. The
+first op-amp relied on that load, and INT1's differential margin at
+fast_hot_rc_slow fell from 75.0 deg with the estimates to 53.4 deg
+extracted. The estimates are now 25 aF/um2 in the banks and on the Miller
+capacitors, the value that the extraction gives, and the op-amp was
+compensated again (1.9).
+
+1.11 Start-up aid no longer needed
+----------------------------------
+
+The start-up aid was added because the all-low state held itself in the
+first op-amp. With the CMFB on unit ratios, a load carries only what its
+diode carries, so with every output at vss the loads turn off and the drive
+nodes are no longer held at vdd. With the aid tied off by the planted
+patch, the startup bench at all five corners settles within 2.3 us, the
+latch bench, which starts from every output at vss and every drive node at
+vdd, recovers within 2.9 us at slow_cold and within 2 us at three
+crossings, and an operating point steered to the all-low state converges
+to vcm. The aid stays in the cell, off in normal operation, and the
+planted fault that ties it off is no longer caught (listed in
+signoff/pending).
+
 2. Derivation
 =============
 
@@ -138,7 +208,8 @@ vectors are named with an index (``a1`` to ``d1``), as in the stab bench.
 
 The first guard on the integrator outputs was a command file sourced from
 each deck, and ngspice read it as a netlist and dropped the loaded circuit.
-The guard is now written into each deck that needs it (ac, noise, stab).
+The guard was then written into each deck, and now lives in the post
+scripts, which fail a run whose outputs sit more than 20 mV from vcm.
 
 4.4 Start-up fault on the op-amp alone
 --------------------------------------
@@ -148,3 +219,89 @@ came up from a supply ramp, and the latched state showed only when it
 started from that state. In the whole filter the same change takes the
 output common mode 113 us to settle after a long power-down at slow_cold
 (startup bench), so the planted fault is judged by the startup row.
+
+4.5 Start-up ramps from a precharged filter
+-------------------------------------------
+
+The fixture's nodesets acted as initial conditions in the ``uic`` runs, so
+at the first point of the 1 us ramp y1p sat at 0.755 V while vdd was
+1.8 mV, and the startup figure was recovery from a precharge. The nodesets
+moved to ``benches/aaf_nodeset.spice``, which the startup bench does not
+include, and its post script fails a run unless every saved node starts
+within 5 mV of 0.
+
+4.6 A swept parameter named only in an include
+----------------------------------------------
+
+signoff refused ``at = {vcm_shift = ...}`` while only the included fixture
+used the parameter. ``tran.sp`` now writes its source level with
+``vcm_shift`` itself.
+
+4.7 The first column of an operating-point file
+-----------------------------------------------
+
+``wrdata`` after an operating point writes whatever vector comes first as
+its first column. The op-point files now carry copies named ``op_*``, and
+the reader ignores that column.
+
+5. Layout
+=========
+
+5.1 Stale generated cells
+-------------------------
+
+Magic's gencell read back .mag files left in build/layout by an earlier
+run, and devices were placed with point-sized outlines. The script clears
+build/layout before it draws.
+
+5.2 A helper named after a Magic command
+----------------------------------------
+
+A Tcl helper called ``snap`` replaced Magic's own command, which the kit's
+generators call, and device placement broke. No helper takes the name of a
+Magic command.
+
+5.3 Generator DRC
+-----------------
+
+The unused gate contact of a MOS device alone broke met1.6 (minimum area),
+so it is widened. Ring vias on two sides of a device collided at the
+corner, so ring metal runs only on the rail side.
+
+5.4 Integer division in Tcl
+---------------------------
+
+``expr {60/8}`` gave 7 um fingers, so the output devices were drawn 56 um
+wide. LVS caught it, and the script divides in floating point.
+
+5.5 vss joined only through the substrate
+-----------------------------------------
+
+The op-amp's vss strap ended above its rail. netgen still matched, but
+signoff's LVS refused a device fed only through the substrate. The strap
+now reaches the rail.
+
+5.6 No via4 on a MIM top plate
+------------------------------
+
+Magic refuses a via4 over a MIM top plate, so the second unit of each
+Miller pair is joined on metal4 around the first unit's edge, clear of its
+bottom-plate side.
+
+5.7 Unit leads beside the virtual ground
+----------------------------------------
+
+In the switch blocks the unit buses first ran next to the virtual-ground
+bus and coupled 30.4 fF (p side) and 28.3 fF (n side) into C0 in the
+40 kHz range only. With the bottom-plate bus between them this fell to
+26.0 and 24.5 fF, and to 12.3 fF on each Cc13 bank, from 14.5 fF.
+
+5.8 Rows laid out for the old widths
+------------------------------------
+
+When the op-amp moved to standard-threshold devices, its fingers doubled to
+24 um, and with only the size table edited the rows overlapped (209 Magic
+DRC errors). The rails and channels are now derived from the size table.
+Two risers of different nets on one metal3 track merged without a DRC
+error, a silent short that LVS found, so each net from the lower row has
+its own track.
