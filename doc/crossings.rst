@@ -60,6 +60,73 @@ The crossings are listed in the following table.
 2. Results
 ==========
 
+The figures below come from one run of ``make crossings CROSSING_JOBS=7``
+at commit 20c6754, with INT1 extracted and the redesigned op-amp, in 18
+minutes. Every binding row held at every crossing. The stretch rows missed:
+ripple_40k_tight at all five crossings (0.549 to 0.645 dB against 0.5 dB),
+and the untrimmed -3 dB error at fast_cold_low_supply (+29.5% and +29.7%)
+and slow_hot_rc_fast (+31.3% and +31.5%). The following table gives the
+main figures, the worst of both ranges where the bench prints one for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - fast_cold_low_supply
+     - fast_cold_rc_slow
+     - fast_hot_low_supply
+     - slow_hot
+     - slow_hot_rc_fast
+   * - pm_dm_deg
+     - 66.7
+     - 74.1
+     - 70.3
+     - 73.7
+     - 69.1
+   * - gm_db
+     - 15.7
+     - 15.1
+     - 15.4
+     - 16.6
+     - 16.1
+   * - ripple_40k_db
+     - 0.600
+     - 0.549
+     - 0.629
+     - 0.587
+     - 0.645
+   * - f3db_10k_err_pct
+     - +29.5
+     - -23.5
+     - +22.8
+     - -22.4
+     - +31.3
+   * - thd_db
+     - -119.2
+     - -125.8
+     - -117.2
+     - -117.6
+     - -117.3
+   * - settle_pd_10k_us
+     - 247.7
+     - 418.2
+     - 261.4
+     - 413.2
+     - 244.5
+
+The settling after pd release reached 418 us (10 kHz range) and 117 us
+(40 kHz range), and after a range change 268 us, all at
+fast_cold_rc_slow. These are below the 485, 124 and 285 us of
+fast_hot_rc_slow among the five corners, which the ready delay is sized
+from. The startup bench with 10 mismatch seeds at slow_cold settled its
+common mode within 1.9 us in every seed, with 391 us, 110 us and 251 us of
+settling.
+
+3. Results on the first circuit
+===============================
+
+
 The figures below come from one run of ``make crossings`` at commit
 1a05c99, on the schematic with estimated wire loads and the op-amp of the
 first circuit. It took 46 minutes with two runs at a time, and

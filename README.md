@@ -92,55 +92,71 @@ The remaining crossings of these ranges are run outside CI by
 
 ## 4. Results
 
-The following table gives the figures of the whole filter on transistors,
-keyed by row name. They are from an earlier run: `signoff run
-signoff/aaf.toml` on the schematic with estimated wire loads, recorded in
-commit a63e792, which ended `SIGNOFF OPEN`. That run had three corners (tt,
-slow_cold and fast_hot) and an integrator circuit that has since changed,
-so rows added later have no figure in it. Each worst figure is over the
-corners, or over 30 mismatch samples at tt where the row has samples.
+The following table gives the figures of the whole filter, keyed by row
+name. They come from one run of `signoff run signoff/aaf.toml` at commit
+b2b19cb, which ended `SIGNOFF FAIL` only on the startup_latch row (an
+initial condition on an inner net of the extracted INT1, since removed) and
+on the planted start-up aid fault listed in `signoff/pending`. INT1 is its
+extracted layout in every bench, and INT2, INT3 and the bias tree are
+schematics with estimated wire loads. Each worst figure is over the five
+corners, or over 30 mismatch samples at tt where the row has samples. The
+rows below the model and logic rows are the project's own.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| ripple_10k | at most 0.8 dB | 0.413 dB | 0.415 dB | fast_hot | met |
-| ripple_40k | at most 0.8 dB | 0.473 dB | 0.487 dB | fast_hot | met |
-| ripple_10k_mismatch | at most 0.8 dB | | 0.416 dB | tt, sample 19 of 30 | met |
-| ripple_40k_mismatch | at most 0.8 dB | | 0.478 dB | tt, sample 26 of 30 | met |
-| atten_10k | at least 38 dB | 41.47 dB | 41.24 dB | fast_hot | met |
-| atten_40k | at least 38 dB | 41.73 dB | 41.55 dB | fast_hot | met |
-| f3db_ratio | 3.92 to 4.08 | 4.008 | 4.010 | slow_cold | met |
-| offset_mismatch | at most 10 mV | | 5.82 mV | tt, sample 11 of 30 | met |
-| thd_40k | at most -60 dB | -123.8 dB | -121.5 dB | slow_cold | met |
-| noise_10k | at most 120 uVrms | 55.6 uVrms | 63.3 uVrms | fast_hot | met |
-| noise_40k | at most 120 uVrms | 77.8 uVrms | 78.8 uVrms | fast_hot | met |
-| power_10k | at most 750 uW | 590 uW | 590 uW | tt | met |
-| power_40k | at most 750 uW | 590 uW | 590 uW | tt | met |
-| function_gain_typical | at most 1 dB | 0.041 dB | 0.041 dB | tt | met |
-| function_atten_typical | at least 38 dB | 42.46 dB | 42.46 dB | tt | met |
-| function_gain | at most 1 dB | 0.041 dB | 0.051 dB | slow_cold | met |
-| function_atten | at least 38 dB | 42.46 dB | 41.84 dB | slow_cold | met |
-| function_gain_vcm | at most 1 dB | | | | not in that run |
-| function_atten_vcm | at least 38 dB | | | | not in that run |
-| stability_dm | at least 60 deg | 71.0 deg | 69.9 deg | slow_cold | met |
-| stability_cm | at least 45 deg | 62.9 deg | 58.9 deg | fast_hot | met |
-| stability_gm | at least 10 dB | | | | not in that run |
-| startup | at most 50 us | 1.0 us | 14.2 us | slow_cold | met, but from a precharged filter |
-| startup_dm | at most 50 us | | | | not in that run |
-| cm_error | at most 2 mV | | | | not in that run |
-| cm_error_mismatch | at most 5 mV | | | | not in that run |
-| sample_error | at most 0.5 mV | 0.055 mV | 0.055 mV | tt | met |
-| sample_recovery | at most 1250 ns | 129 ns | 137 ns | slow_cold | met |
-| model_edge, model_2edge | at most 0.5 dB | | | | pending, the model is not built |
-| logic rows | | | | | pending, aaf_ctrl is not built |
-| f3db_10k_untrimmed (stretch) | -25% to +25% | -0.01% | +23.7% | fast_hot | met |
-| f3db_40k_untrimmed (stretch) | -25% to +25% | +0.19% | +24.0% | fast_hot | met |
-| ripple_10k_tight (stretch) | at most 0.5 dB | 0.413 dB | 0.415 dB | fast_hot | met |
-| ripple_40k_tight (stretch) | at most 0.5 dB | 0.473 dB | 0.487 dB | fast_hot | met |
+| ripple_10k | at most 0.8 dB | 0.46 dB | 0.47 dB | fast_hot | met |
+| ripple_40k | at most 0.8 dB | 0.585 dB | 0.62 dB | fast_hot | met |
+| ripple_10k_mismatch | at most 0.8 dB |  | 0.464 dB | tt sample 15 | met |
+| ripple_40k_mismatch | at most 0.8 dB |  | 0.592 dB | tt sample 15 | met |
+| atten_10k | at least 38 dB | 41.1 dB | 40.9 dB | slow_cold_rc_fast | met |
+| atten_40k | at least 38 dB | 41.6 dB | 41.4 dB | slow_cold_rc_fast | met |
+| f3db_ratio | at least 3.92 and at most 4.08 | 4.01 | 4.01 | slow_cold_rc_fast | met |
+| offset_mismatch | at most 10 mV |  | 4.73 mV | tt sample 10 | met |
+| thd_40k | at most -60 dB | -122.0 dB | -119.2 dB | slow_cold_rc_fast | met |
+| noise_10k | at most 120 uVrms | 55.4 uVrms | 63.3 uVrms | fast_hot | met |
+| noise_40k | at most 120 uVrms | 78.6 uVrms | 94.2 uVrms | fast_hot_rc_slow | met |
+| power_10k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
+| power_40k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
+| function_gain_typical | at most 1.0 dB | 0.0443 dB | 0.0443 dB | tt | met |
+| function_atten_typical | at least 38 dB | 42.9 dB | 42.9 dB | tt | met |
+| function_gain | at most 1.0 dB | 0.0443 dB | 0.0626 dB | fast_hot_rc_slow | met |
+| function_atten | at least 38 dB | 42.9 dB | 42.3 dB | slow_cold | met |
+| stability_dm | at least 60 deg | 71.1 deg | 65.6 deg | slow_cold_rc_fast | met |
+| stability_cm | at least 45 deg | 60.0 deg | 54.3 deg | slow_cold_rc_fast | met |
+| startup | at most 50 us | 1.72 us | 2.28 us | fast_hot_rc_slow | met |
+| model_edge | at most 0.5 dB | | | | pending |
+| model_2edge | at most 0.5 dB | | | | pending |
+| logic_bench | at most 0 | | | | pending |
+| logic_bench_checks | at least 20 | | | | pending |
+| logic_reset | at most 0 | | | | pending |
+| logic_route | at most 0 | | | | pending |
+| logic_setup | at least 0 ns | | | | pending |
+| logic_hold | at least 0 ns | | | | pending |
+| logic_derate | at least 5 % | | | | pending |
+| f3db_10k_untrimmed | at least -25 and at most 25 % | -0.997 % | 38.5 % | slow_cold_rc_fast | missed (stretch) |
+| f3db_40k_untrimmed | at least -25 and at most 25 % | -0.845 % | 38.8 % | slow_cold_rc_fast | missed (stretch) |
+| ripple_10k_tight | at most 0.5 dB | 0.46 dB | 0.47 dB | fast_hot | met (stretch) |
+| ripple_40k_tight | at most 0.5 dB | 0.585 dB | 0.62 dB | fast_hot | missed (stretch) |
+| stability_gm | at least 10 dB | 16.0 dB | 11.7 dB | fast_hot | met |
+| startup_dm | at most 50 us | 0.643 us | 0.868 us | fast_hot_rc_slow | met |
+| startup_latch | at most 50 us | 1.55 us | | tt | met in a later `signoff sim`, see below |
+| cm_error | at most 2 mV | 0.147 mV | 0.274 mV | fast_hot | met |
+| cm_error_mismatch | at most 5 mV |  | 4.27 mV | tt sample 15 | met |
+| function_gain_vcm | at most 1.0 dB |  | 0.0568 dB | slow_cold vcm_shift=0.05 | met |
+| function_atten_vcm | at least 38 dB |  | 42.3 dB | slow_cold vcm_shift=-0.05 | met |
+| sample_error | at most 0.5 mV | 0.119 mV | 0.119 mV | tt | met |
+| sample_recovery | at most 1250 ns | 182.6 ns | 188.5 ns | fast_hot_rc_slow | met |
 
-The startup figure of that run came from the supply ramps, whose nodesets
-then acted as initial conditions, so it measured recovery from a precharged
-filter. The startup bench now starts every ramp from 0 V and fails if any
-node does not.
+The startup_latch figure comes from `signoff sim signoff/aaf.toml latch
+--corner tt` on the repaired bench, with INT1 extracted. INT1 alone is
+signed off by `signoff run signoff/aaf_int1.toml`, which ended `SIGNOFF
+PASS` with zero DRC errors, a matched LVS, 151,673 um2 and a worst
+differential loop margin of 75.6 deg (slow_cold_rc_fast, extracted).
+
+The power rows are held at tt. For information, the power bench gives
+585 uW at slow_cold and slow_cold_rc_fast and 768 uW at fast_hot and
+fast_hot_rc_slow (`signoff sim signoff/aaf.toml power --corner C`, same
+netlists).
 
 THD covers transistor distortion only. The kit's res_high_po model has its
 voltage coefficient left out and its cap_mim_m3_1 model is linear, so
@@ -156,13 +172,15 @@ converter at 1 V differential full scale) that the startup bench prints
 over the five corners, after pd release in both ranges (settle_pd_10k_us,
 settle_pd_40k_us) and after a range change (settle_range_us). Each count
 covers that settling at the highest clk frequency with at least 20% margin.
-aaf_ctrl is not built yet. The earlier run gave the following figures in us.
+aaf_ctrl is not built yet. The run of section 4 gave the following figures
+in us, the worst at fast_hot_rc_slow, where the slow passives meet the fast
+transistors.
 
-| Event | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 319 | 385 | 258 |
-| pd released after a long power-down, 0.5 V DC input, 40 kHz range | 81 | 97 | 65 |
-| range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 199 | 245 | 130 |
+| Event | tt | slow_cold | fast_hot | slow_cold_rc_fast | fast_hot_rc_slow |
+|---|---|---|---|---|---|
+| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 324 | 391 | 261 | 232 | 485 |
+| pd released after a long power-down, 0.5 V DC input, 40 kHz range | 91 | 110 | 74 | 66 | 124 |
+| range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 203 | 250 | 158 | 116 | 285 |
 
 ## 6. Use
 
@@ -174,12 +192,13 @@ following table.
 | `make typical` | Builds the leaf netlists, runs every bench at tt and prints one table of the rows, keyed by row name (the main job) |
 | `make test` | Checks that the derivation's generated files are current and runs the derivation and measurement tests |
 | `make crossings` | Runs the shortest benches at the crossings beyond the five corners and writes `build/crossings.md` |
+| `make layout` | Draws INT1 from `layout/aaf_int1.tcl` into `build/layout/aaf_int1.gds` |
 | `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample |
 | `bash .ci/run` | What CI runs on a clean clone |
 
 ## 7. Tools
 
-The project needs ngspice 45, xschem, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest,
 the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command
 installed on the machine. `signoff` runs the benches at every corner and
 holds each figure to the specification's limits. Only a run whose last line
@@ -194,7 +213,8 @@ The sources are arranged as in the following table.
 |---|---|
 | `design/leapfrog.py` | Derivation of the ladder, the state equations, the scaling and every component value |
 | `design/aaf_values.json`, `spice/aaf_passives.spice` | Generated by `design/leapfrog.py` |
-| `xschem/` | Leaf cells aaf_ota (written by `aaf_ota_schematic.py`), aaf_bank, aaf_intbank and aaf_bias |
+| `xschem/` | Leaf cells aaf_ota, aaf_bank, aaf_intbank and aaf_bias, drawn in xschem |
+| `layout/` | Magic Tcl script of the drawn INT1 and the script that plots it to `doc/aaf_int1_layout.png` |
 | `spice/` | Integrators aaf_int1, aaf_int2, aaf_int3 and the top level aaf_top, hand-written |
 | `benches/` | ngspice benches, their measurement scripts, the crossing configuration and single-cell checks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
