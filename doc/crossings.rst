@@ -310,7 +310,7 @@ after the event (680 us after a release, 200 us in the ramp runs).
      - 680
      - 0
 
-3. Rows missed
+4. Rows missed
 ==============
 
 The run missed the following rows. Each is listed against the review
