@@ -159,7 +159,9 @@ simulation at the corners and crossings that the specification's ranges
 allow. The following table keeps its findings, numbered as in the review.
 The column "now" says whether the cover runs on the present circuit. Where
 a figure is given, it comes from a ``signoff sim`` run of the named bench
-on the schematic, with the op-amp of the first circuit.
+on the schematic, with the op-amp of the first circuit, unless the "now"
+column names the five-corner ``signoff run signoff/aaf.toml`` at commit
+b2b19cb, which ran the redesigned op-amp with INT1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -184,10 +186,12 @@ on the schematic, with the op-amp of the first circuit.
        after the ramps and the pd pulse.
      - startup and startup_dm rows at every corner, the planted fault that
        ties the aid off (startup row)
-     - yes. From zero the common mode settles in 1.03 us at tt and
-       1.52 us at slow_cold. With the aid tied off it takes 123.8 us at
-       slow_cold, but only through the pd pulse and the releases: the
-       ramps from zero still start in 0.81 us, so they do not test the aid.
+     - yes. In the run at b2b19cb the common mode settles within 2.28 us
+       and the differential outputs within 0.87 us at every corner. With
+       the redesigned op-amp the aid tied off is no longer caught, because
+       the filter starts without it (design notes 1.11). That fault is
+       listed in signoff/pending, and a kick sink tied off, which leaves
+       the aid on in normal operation, is planted in its place.
    * - 12
      - The CMFB balances on non-unit ratios, so the output common mode sits
        8.1 mV from vcm at slow_cold, and with mismatch it fills the 10 mV
@@ -199,8 +203,9 @@ on the schematic, with the op-amp of the first circuit.
      - cm_error (at most 2 mV, every corner), cm_error_mismatch (at most
        5 mV, 30 samples), the startup bench with 10 seeds at slow_cold in
        ``make crossings``
-     - rows built. With the first op-amp cm_error misses at slow_cold
-       (8.27 mV); the redrawn op-amp is not yet in place.
+     - yes. cm_error 0.27 mV worst (fast_hot) and cm_error_mismatch
+       4.27 mV worst (tt sample 15); the 10-seed startup case at slow_cold
+       settles within 1.9 us in every seed (crossings record).
    * - 13
      - INT2 has 49.25 deg of differential margin at ff, 1.98 V, 85 C with
        slow passives, INT3 59.53 deg at ss, 1.62 V, -20 C with fast
@@ -211,8 +216,10 @@ on the schematic, with the op-amp of the first circuit.
        three integrators and prints every loop's gain margin.
      - stability_dm, stability_cm and stability_gm (at least 10 dB) at
        every corner
-     - rows built. With the first op-amp stability_gm misses (INT2,
-       7.76 dB at tt, 8.88 dB at slow_cold).
+     - yes. stability_dm 65.6 deg, stability_cm 54.3 deg (both INT3,
+       slow_cold_rc_fast) and stability_gm 11.7 dB (INT2, fast_hot). The
+       nulling transistor is biased from a replica of the second stage, so
+       no poly resistor sets the zero.
    * - 14
      - The main tail keeps 69 mV of Vds - Vdsat at slow_cold and the CMFB
        tails 44 to 46 mV, so a common mode 70 mV below vcm puts a tail in
@@ -223,7 +230,10 @@ on the schematic, with the op-amp of the first circuit.
        vcm_shift moves vcm and the source's common mode together.
      - function_gain_vcm and function_atten_vcm with vcm at both ends of
        its range, at slow_cold
-     - rows built. The tail headroom itself is checked by no bench.
+     - yes. function rows met with vcm at both ends at slow_cold. The
+       headroom itself (122 mV on the main tail and 121 mV on the CMFB tail
+       at ss, 1.62 V, -20 C with vcm 50 mV low) comes from
+       ``benches/blocks/ota_check.sp`` run by hand, not from a row.
    * - 15
      - The crossings need 412 us and 104 us after pd release and 264 us
        after a range change (ff, 1.98 V, -20 C, slow passives), more than
@@ -248,8 +258,9 @@ on the schematic, with the op-amp of the first circuit.
        aaf_int2 and aaf_int3 and breaks their loops at those ports.
      - LVS and extraction of the drawn INT1; every bench that instantiates
        aaf_int1
-     - partly. The netlists, ports and benches are in place. The drawn
-       INT1 and its configuration are pending.
+     - yes. ``signoff run signoff/aaf_int1.toml`` ends SIGNOFF PASS (DRC
+       zero, LVS matched, the wrong-group unit fault fails LVS), and every
+       row of the filter runs with INT1 extracted.
 
 4. Repairs of the benches and documents
 =======================================
@@ -295,9 +306,10 @@ or misstated results. They are listed in the following table.
    * - The op-amp schematic carried the CMFB ratios, compensation and tail
        sizes that findings 12 to 14 fault.
      - serious
-     - The op-amp is redrawn.
-     - the rows of findings 12 to 14
-     - no, not yet in place
+     - The op-amp is redrawn by hand in xschem by signal flow, and its
+       generator script is gone.
+     - the rows of findings 12 to 14, and LVS of the drawn INT1 against it
+     - yes
    * - The README's block diagram left R33 unconnected, drifted between
        columns and showed neither vcm nor the 4 pF load. It had no pin or
        operating-condition table, quoted THD without its limits, and keyed
