@@ -305,3 +305,20 @@ DRC errors). The rails and channels are now derived from the size table.
 Two risers of different nets on one metal3 track merged without a DRC
 error, a silent short that LVS found, so each net from the lower row has
 its own track.
+
+4.8 Initial conditions on the extracted INT1
+--------------------------------------------
+
+The first latch bench set ``.ic`` on the drive nodes of all three op-amps.
+In the five-corner run at commit b2b19cb INT1 was its flat extraction, so
+``xdut.xint1.xota.drivep`` did not exist and every run stopped with an
+``.ic`` syntax error. The bench now sets the drive nodes of INT2 and INT3
+only, and INT1's start at 0 V with the rest of the filter.
+
+4.9 LVS reference beside the simulated leaves
+---------------------------------------------
+
+INT1's LVS reference holds aaf_bank with its unit size written in, which
+shadows the parameterised aaf_bank that the int1_loop bench needs for the
+Cc31 bank. ``signoff sim --schematic`` on ``signoff/aaf_int1.toml`` fails
+for this reason. Ordinary runs use the extraction and are not affected.
