@@ -13,10 +13,10 @@ LVS_CELLS = aaf_ota aaf_bank aaf_intbank
 LVS_NETLISTS = $(LVS_CELLS:%=build/netlist/lvs/%.spice)
 BENCHES  = ac noise offset power thd tran stab startup sample
 
-.PHONY: all netlists values test typical crossings signoff clean
+.PHONY: all netlists values model test typical crossings signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists model
 
 # ---------------------------------------------------------------- leaf netlists
 # xschem returns non-zero on an open pin, and an empty netlist is a failure
@@ -58,12 +58,25 @@ build/netlist/aaf_int1_lvs.spice: spice/aaf_int1.spice design/aaf_values.json $(
 	  $(PYTHON) design/lvs_banks.py build/netlist/lvs/aaf_intbank.spice build/netlist/lvs/aaf_bank.spice; \
 	  cat build/netlist/lvs/aaf_ota.spice; } > $@
 
+# ---------------------------------------------------------------- model
+# The model's tone runner, which the model bench calls at every corner
+VERILATOR ?= verilator
+MODEL_SOURCES = model/aaf_model.sv model/aaf_tone.sv
+
+model: build/model/aaf_tone
+
+build/model/aaf_tone: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing -Wall --top-module aaf_tone $(MODEL_SOURCES) \
+	    -Mdir build/model/obj -o aaf_tone
+	cp build/model/obj/aaf_tone $@
+
 # ---------------------------------------------------------------- derivation
 values:
 	$(PYTHON) design/leapfrog.py --check
 
 # ---------------------------------------------------------------- tests
-test: values netlists
+test: values netlists model
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- typical benches
@@ -110,7 +123,7 @@ crossings: netlists values layout
 	 status=$$?; cat build/crossings.md; exit $$status
 
 # ---------------------------------------------------------------- sign-off
-signoff: netlists values
+signoff: netlists values model
 	$(SIGNOFF) run signoff/aaf.toml
 
 clean:

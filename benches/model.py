@@ -1,0 +1,595 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py              Model parameters from blocks, against transistors
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, RANGE_NAMES, ac_figures, load_design, print_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TONE_BINARY = ROOT / "build/model/aaf_tone"
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+SPICE_TIMEOUT_S = 1200
+MODEL_TIMEOUT_S = 600
+
+SOURCE_OHM = 5000.0
+OUTPUT_LIMIT = 20e-3
+SWEEP_TONES = 14
+
+# Chains by parameter name, and the banks of every integrator
+CHAINS = {
+    "r_in": "aaf_rin", "r_11": "aaf_r11", "r_12": "aaf_r12", "r_21": "aaf_r21",
+    "r_23": "aaf_r23", "r_32": "aaf_r32", "r_33": "aaf_r33",
+}
+BANKS = {"int": "aaf_cint", "13": "aaf_cc13", "31": "aaf_cc31"}
+RANGE_INDEX = {"10k": 0, "40k": 1}
+EDGE_HZ = {"10k": 10e3, "40k": 40e3}
+RANGE_STEP = 4.0
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+
+def netlist_cells(path):
+    """Names of the subcircuits that the configured netlist defines."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    if not names:
+        raise MeasureError(f"{path}: no subcircuit")
+    return names
+
+
+def inline(path, drop, seen=None):
+    """A SPICE file with its includes in place and the dropped subcircuits left out."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    skipping = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if skipping:
+            skipping = keyword != ".ends"
+            continue
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in drop:
+            skipping = True
+            continue
+        if keyword == ".include" and len(words) > 1:
+            lines.append(inline(path.parent / words[1].strip("'\""), drop, seen))
+            continue
+        lines.append(line)
+    if skipping:
+        raise MeasureError(f"{path}: a subcircuit has no .ends")
+    return "\n".join(lines)
+
+
+def deck_text(title, body, header, netlist, sources):
+    drop = netlist_cells(netlist)
+    parts = [title, f".include {header}", f".include {netlist}"]
+    parts += [inline(source, drop) for source in sources]
+    parts += [body, ".end", ""]
+    return "\n".join(parts)
+
+
+def run_spice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        result = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=SPICE_TIMEOUT_S)
+    except FileNotFoundError:
+        raise MeasureError(f"{NGSPICE}: not found") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{deck.name}: no result in {SPICE_TIMEOUT_S} s") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}, see {log.name}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
+            raise MeasureError(f"{deck.name}: {line.strip()}")
+    return read_figures(result.stdout, deck.name)
+
+
+def read_figures(text, label):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{label}: unreadable value in '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{label}: {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    return figures
+
+
+def need(figures, names, label):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{label}: no value for {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+# ---------------------------------------------------------------- passives
+# Each chain from vcm + 0.1 V into an ammeter at vcm. Each bank driven on its
+# bottom plate with the top held at vcm (transfer), and on its top plate with
+# the bottom held (top-plate parasitic), in both ranges.
+
+def passives_body():
+    lines = [
+        ".param vcm_level = {vdd/2}",
+        "vsup  vdd 0 {vdd}",
+        "vcmx  vcm 0 {vcm_level}",
+        "vlow  rlo 0 0",
+        "vhigh rhi 0 {vdd}",
+    ]
+    for name, cell in CHAINS.items():
+        lines += [f"va_{name} a_{name} 0 {{vcm_level + 0.1}}",
+                  f"x_{name} a_{name} b_{name} 0 {cell}",
+                  f"vb_{name} b_{name} vcm 0"]
+    for name, cell in BANKS.items():
+        for rv, rail in (("0", "rlo"), ("1", "rhi")):
+            tag = f"{name}_{rv}"
+            lines += [f"vbt_{tag} bt_{tag} 0 dc {{vcm_level}} ac 1",
+                      f"xbt_{tag} vdd 0 {rail} bt_{tag} tt_{tag} {cell}",
+                      f"vtt_{tag} tt_{tag} vcm 0",
+                      f"vbp_{tag} bp_{tag} vcm 0",
+                      f"xbp_{tag} vdd 0 {rail} bp_{tag} tp_{tag} {cell}",
+                      f"vtp_{tag} tp_{tag} 0 dc {{vcm_level}} ac 1"]
+    lines += [".control", "set num_threads=1", "op"]
+    for name in CHAINS:
+        lines += [f"let {name} = 0.1 / i(vb_{name})", f'echo "{name} = $&{name}"']
+    for frequency, range_name in ((10e3, "10k"), (40e3, "40k")):
+        rv = RANGE_INDEX[range_name]
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for name in BANKS:
+            tag = f"{name}_{rv}"
+            omega = 2 * math.pi * frequency
+            lines += [
+                f"let bank_c_{name}_{range_name} = imag(i(vtt_{tag})) / {omega:.9g}",
+                f"let bank_g_{name}_{range_name} = real(i(vtt_{tag}))",
+                f"let bank_top_{name}_{range_name} = -imag(i(vtp_{tag})) / {omega:.9g}",
+                f'echo "bank_c_{name}_{range_name} = $&bank_c_{name}_{range_name}"',
+                f'echo "bank_g_{name}_{range_name} = $&bank_g_{name}_{range_name}"',
+                f'echo "bank_top_{name}_{range_name} = $&bank_top_{name}_{range_name}"',
+            ]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def passive_params(figures):
+    """Chain resistances, and each bank's transfer and top-plate capacitance on its own."""
+    chains = {}
+    for name in CHAINS:
+        (value,) = need(figures, [name], "passives")
+        if value <= 0.0:
+            raise MeasureError(f"passives: {name} = {value:g} ohm")
+        chains[name] = value
+    banks = {}
+    top = {}
+    for range_name in RANGE_NAMES:
+        for name in BANKS:
+            transfer, total = need(figures, [f"bank_c_{name}_{range_name}",
+                                             f"bank_top_{name}_{range_name}"], "passives")
+            if transfer <= 0.0 or total < transfer:
+                raise MeasureError(f"passives: bank {name} in the {range_name} range reads "
+                                   f"{transfer:g} F transfer and {total:g} F at its top plate")
+            banks[f"c_{name}_{range_name}"] = transfer
+            top[f"{name}_{range_name}"] = total - transfer
+    return chains, banks, top
+
+
+# ---------------------------------------------------------------- integrators
+# Each integrator closed by its own bank with its real input chains, the
+# stages that it drives and its coupling bank, every far end at vcm. Its
+# inputs meet on a node of their own, so an ammeter on each side gives the
+# current into the cell's virtual-ground port and another the current into
+# the op-amp. A first run drives the main path and a second the coupling
+# port. INT2 has no loop of its own at DC, so 1 GOhm across its bank holds
+# its operating point.
+
+INTEGRATORS = {
+    1: {"cell": "aaf_int1", "coupled": "13", "drive": "aaf_rin", "source_ohm": SOURCE_OHM,
+        "inputs": [("aaf_r11", "self"), ("aaf_r12", "far")],
+        "loads": ["aaf_r21", "aaf_cc31"]},
+    2: {"cell": "aaf_int2", "coupled": None, "drive": "aaf_r21", "source_ohm": 0.0,
+        "inputs": [("aaf_r23", "far"), ("feedback", "self")],
+        "loads": ["aaf_r12", "aaf_r32"]},
+    3: {"cell": "aaf_int3", "coupled": "31", "drive": "aaf_r32", "source_ohm": 0.0,
+        "inputs": [("aaf_r33", "self")],
+        "loads": ["aaf_r23", "aaf_cc13", "cload"]},
+}
+RUNS = ("main", "coupled")
+
+
+def integrator_lines(k, spec):
+    g, a, o, y, c, s, n = (f"g{k}", f"a{k}", f"o{k}", f"y{k}", f"c{k}", f"s{k}", f"n{k}")
+    ports = f"vdd 0 ib{k} pd vcm rng {g}p {g}m {a}p {a}n {o}p {o}n {y}p {y}n"
+    if spec["coupled"]:
+        ports += f" {c}p {c}n"
+    lines = [f"* integrator {k}", f"x{k} {ports} {spec['cell']}",
+             f"vch{k}p {n}p {g}p 0", f"vch{k}n {n}m {g}m 0",
+             f"vam{k}p {g}p {a}p 0", f"vam{k}n {g}m {a}n 0",
+             f"vjo{k}p {o}p {y}p 0", f"vjo{k}n {o}n {y}n 0"]
+    if spec["coupled"]:
+        lines += [f"vcp{k}p {c}p 0 dc {{vcm_level}} ac {{acc/2}}",
+                  f"vcp{k}n {c}n 0 dc {{vcm_level}} ac {{acc/2}} 180"]
+
+    # Main path from a differential source
+    lines += [f"vs{k}p {s}p 0 dc {{vcm_level}} ac {{acm/2}}",
+              f"vs{k}n {s}n 0 dc {{vcm_level}} ac {{acm/2}} 180"]
+    if spec["source_ohm"] > 0.0:
+        lines += [f"rs{k}p {s}p {s}xp {spec['source_ohm']:g}", f"rs{k}n {s}n {s}xn {spec['source_ohm']:g}"]
+        src_p, src_n = f"{s}xp", f"{s}xn"
+    else:
+        src_p, src_n = f"{s}p", f"{s}n"
+    lines += [f"xd{k}p {src_p} {n}p 0 {spec['drive']}", f"xd{k}n {src_n} {n}m 0 {spec['drive']}"]
+
+    # Other inputs, crossed where the state equations subtract
+    for index, (cell, far) in enumerate(spec["inputs"]):
+        name = f"xi{k}_{index}"
+        if cell == "feedback":
+            lines += [f"rf{k}p {y}p {n}m 1g", f"rf{k}n {y}n {n}p 1g"]
+        elif far == "self":
+            lines += [f"{name}p {y}p {n}m 0 {cell}", f"{name}n {y}n {n}p 0 {cell}"]
+        else:
+            lines += [f"{name}p vcm {n}m 0 {cell}", f"{name}n vcm {n}p 0 {cell}"]
+
+    # Stages driven from this output
+    for index, cell in enumerate(spec["loads"]):
+        name = f"xl{k}_{index}"
+        if cell == "cload":
+            lines += [f"cl{k}p {y}p 0 4p", f"cl{k}n {y}n 0 4p"]
+        elif cell.startswith("aaf_cc"):
+            lines += [f"{name}p vdd 0 rng {y}p vcm {cell}", f"{name}n vdd 0 rng {y}n vcm {cell}"]
+        else:
+            lines += [f"{name}p {y}p vcm 0 {cell}", f"{name}n {y}n vcm 0 {cell}"]
+    lines.append(f".nodeset v({y}p)={{vcm_level}} v({y}n)={{vcm_level}} "
+                 f"v({g}p)={{vcm_level}} v({g}m)={{vcm_level}}")
+    return lines
+
+
+def echo_complex(name, expression):
+    return [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})",
+            f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
+
+
+def integrators_body():
+    lines = [
+        ".param vcm_level = {vdd/2}",
+        ".param rngv = 0",
+        ".param acm = 1",
+        ".param acc = 0",
+        "vsup  vdd 0 {vdd}",
+        "vcmx  vcm 0 {vcm_level}",
+        "iib   vdd ibias 2u",
+        "vpd   pd 0 0",
+        "vrng  rng 0 {rngv*vdd}",
+        "xbias vdd 0 ibias pd ib1 ib2 ib3 aaf_bias",
+    ]
+    for k, spec in INTEGRATORS.items():
+        lines += integrator_lines(k, spec)
+    lines += [".control", "set num_threads=1"]
+    for range_name in RANGE_NAMES:
+        rv = RANGE_INDEX[range_name]
+        frequency = EDGE_HZ[range_name]
+        lines += [f"alterparam rngv = {rv}", "alterparam acm = 1", "alterparam acc = 0", "reset", "op"]
+        for k in INTEGRATORS:
+            for node in (f"y{k}p", f"y{k}n"):
+                lines += [f"let op_{node}_{range_name} = v({node}) - v(vcm)",
+                          f'echo "op_{node}_{range_name} = $&op_{node}_{range_name}"']
+            lines += [f"let e_dc{k}_{range_name} = v(a{k}p) - v(a{k}n)",
+                      f"let y_dc{k}_{range_name} = v(o{k}p) - v(o{k}n)",
+                      f'echo "e_dc{k}_{range_name} = $&e_dc{k}_{range_name}"',
+                      f'echo "y_dc{k}_{range_name} = $&y_dc{k}_{range_name}"']
+        for run in RUNS:
+            if run == "coupled":
+                lines += ["alterparam acm = 0", "alterparam acc = 1", "reset"]
+            points = (("low", 1.0), ("edge", frequency)) if run == "main" else (("edge", frequency),)
+            for label, f in points:
+                lines.append(f"ac lin 1 {f:g} {f:g}")
+                for k in INTEGRATORS:
+                    tag = f"{k}_{run}_{label}_{range_name}"
+                    lines += echo_complex(f"e{tag}", f"v(a{k}p) - v(a{k}n)")
+                    lines += echo_complex(f"y{tag}", f"v(o{k}p) - v(o{k}n)")
+                    lines += echo_complex(f"c{tag}", f"v(c{k}p) - v(c{k}n)" if INTEGRATORS[k]["coupled"] else "0")
+                    lines += echo_complex(f"amp{tag}", f"i(vam{k}p) - i(vam{k}n)")
+                    lines += echo_complex(f"cell{tag}", f"i(vch{k}p) - i(vch{k}n) - i(vam{k}p) + i(vam{k}n)")
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def read_complex(figures, name, label):
+    real, imag = need(figures, [f"{name}_re", f"{name}_im"], label)
+    return complex(real, imag)
+
+
+def integrator_params(figures, passives, top):
+    """Per integrator and range: op-amp gain, bandwidth and input capacitance,
+    and the cell's own integrating and coupling capacitance, read in place."""
+    params = {}
+    for range_name in RANGE_NAMES:
+        omega = 2 * math.pi * EDGE_HZ[range_name]
+        for k, spec in INTEGRATORS.items():
+            for side in ("p", "n"):
+                (level,) = need(figures, [f"op_y{k}{side}_{range_name}"], "integrators")
+                if abs(level) > OUTPUT_LIMIT:
+                    raise MeasureError(f"integrators: y{k}{side} sits {1e3 * level:.1f} mV from vcm "
+                                       f"in the {range_name} range")
+            read = {}
+            for run, label in (("main", "low"), ("main", "edge"), ("coupled", "edge")):
+                tag = f"{k}_{run}_{label}_{range_name}"
+                read[run, label] = {part: read_complex(figures, f"{part}{tag}", "integrators")
+                                    for part in ("e", "y", "c", "amp", "cell")}
+            low, main, coupled = read["main", "low"], read["main", "edge"], read["coupled", "edge"]
+            if abs(low["e"]) == 0.0 or abs(main["e"]) == 0.0:
+                raise MeasureError(f"integrators: no signal at the inputs of op-amp {k}")
+
+            # Op-amp with its real load, y = A e
+            a0 = (low["y"] / low["e"]).real
+            inverse = main["e"] / main["y"]
+            if a0 <= 1.0 or inverse.imag <= 0.0:
+                raise MeasureError(f"integrators: op-amp {k} reads A0 = {a0:g} and 1/A = {inverse:g} "
+                                   f"in the {range_name} range")
+            amplifier_input = (main["amp"] / main["e"]).imag / omega
+
+            # Cell port: I / jw = C (e + y) + Cc (e - c) + Cp e
+            coupling = passives.get(f"c_{spec['coupled']}_{range_name}", 0.0) if spec["coupled"] else 0.0
+            bank_top = top[f"int_{range_name}"] + (top[f"{spec['coupled']}_{range_name}"] if spec["coupled"] else 0.0)
+            charge = main["cell"] / (1j * omega)
+            c_int = ((charge - (coupling + bank_top) * main["e"]) / (main["e"] + main["y"])).real
+            if c_int <= 0.0:
+                raise MeasureError(f"integrators: INT{k} reads {c_int:g} F in the {range_name} range")
+            params[f"c_int{k}_{range_name}"] = c_int
+            if spec["coupled"]:
+                if abs(coupled["c"]) == 0.0:
+                    raise MeasureError(f"integrators: no signal at the coupling port of INT{k}")
+                charge = coupled["cell"] / (1j * omega)
+                c_cpl = ((charge - c_int * (coupled["e"] + coupled["y"]) - bank_top * coupled["e"])
+                         / (coupled["e"] - coupled["c"])).real
+                if c_cpl <= 0.0:
+                    raise MeasureError(f"integrators: INT{k} reads {c_cpl:g} F of coupling "
+                                       f"in the {range_name} range")
+                params[f"c_{spec['coupled']}_{range_name}"] = c_cpl
+            params[f"a0_{k}_{range_name}"] = a0
+            params[f"gbw_{k}_{range_name}"] = EDGE_HZ[range_name] / inverse.imag
+            params[f"c_par{k}_{range_name}"] = max(amplifier_input, 0.0) + bank_top
+    for k in INTEGRATORS:
+        offsets = []
+        for range_name in RANGE_NAMES:
+            e_dc, y_dc = need(figures, [f"e_dc{k}_{range_name}", f"y_dc{k}_{range_name}"], "integrators")
+            offsets.append(e_dc - y_dc / params[f"a0_{k}_{range_name}"])
+        params[f"vos_{k}"] = float(np.mean(offsets))
+    return params
+
+
+# ---------------------------------------------------------------- whole filter
+
+WHOLE_BODY = """\
+vinp   srcp  0  dc {vcm_level} ac 0.5
+vinn   srcn  0  dc {vcm_level} ac 0.5 180
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach rv 0 1
+  alterparam rngv = $rv
+  reset
+  op
+  let op_outp = v(outp) - v(vcm)
+  let op_outn = v(outn) - v(vcm)
+  let op_y1p = v(xdut.y1p) - v(vcm)
+  let op_y1n = v(xdut.y1n) - v(vcm)
+  let op_y2p = v(xdut.y2p) - v(vcm)
+  let op_y2n = v(xdut.y2n) - v(vcm)
+  echo "whole_op_outp_$rv = $&op_outp"
+  echo "whole_op_outn_$rv = $&op_outn"
+  echo "whole_op_y1p_$rv = $&op_y1p"
+  echo "whole_op_y1n_$rv = $&op_y1n"
+  echo "whole_op_y2p_$rv = $&op_y2p"
+  echo "whole_op_y2n_$rv = $&op_y2n"
+  ac dec 200 10 2meg
+  let gain = db(v(outp) - v(outn))
+  wrdata whole_rng{$rv}.dat gain
+end
+.endc
+"""
+
+
+def read_sweep(path):
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: not written")
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        try:
+            rows.append((float(words[0]), float(words[1])))
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'") from None
+    if len(rows) < 10:
+        raise MeasureError(f"{path.name}: {len(rows)} points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def interp_db(frequency, gain, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep")
+    return float(np.interp(math.log10(target), np.log10(frequency), gain))
+
+
+# ---------------------------------------------------------------- model
+
+def write_params(path, params):
+    lines = [f"r_source {SOURCE_OHM:.9g}"]
+    lines += [f"{name} {value:.9g}" for name, value in sorted(params.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, params_path, tones):
+    if not TONE_BINARY.is_file():
+        raise MeasureError(f"{TONE_BINARY}: not built (make model)")
+    tones_path = folder / "model_tones.txt"
+    out_path = folder / "model_gains.txt"
+    tones_path.write_text("".join(f"{RANGE_INDEX[r]} {f:.9g}\n" for r, f in tones))
+    try:
+        result = subprocess.run([str(TONE_BINARY), f"+aaf_params={params_path}", f"+tones={tones_path}",
+                                 f"+out={out_path}"], cwd=folder, capture_output=True, text=True,
+                                timeout=MODEL_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"model: no result in {MODEL_TIMEOUT_S} s") from None
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"model: exited with {result.returncode}, see model.log")
+    return read_model_gains(out_path, len(tones))
+
+
+def read_model_gains(path, count):
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: not written")
+    gains = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        try:
+            gains.append(float(words[2]))
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'") from None
+    if len(gains) != count or not all(math.isfinite(gain) for gain in gains):
+        raise MeasureError(f"{path.name}: {len(gains)} gains for {count} tones")
+    return gains
+
+
+def measured_edges(sweeps, ratio):
+    """The transistors' edge in each range, from their -3 dB frequency."""
+    return {name: ac_figures(*sweeps[name], ratio)["edge_hz"] for name in RANGE_NAMES}
+
+
+def model_report(params, banks, sweeps, edges, modelled):
+    """Model minus transistors at the edge and twice it, and the coupling ratios.
+
+    modelled maps (range, frequency) to the model's gain in dB, and banks holds
+    each bank's own capacitance in both ranges."""
+    report = {}
+    errors = {"edge": [], "2edge": []}
+    for range_name in RANGE_NAMES:
+        frequency, gain = sweeps[range_name]
+        for label, target in (("edge", edges[range_name]), ("2edge", 2.0 * edges[range_name])):
+            error = modelled[(range_name, target)] - interp_db(frequency, gain, target)
+            report[f"err_{label}_{range_name}_db"] = error
+            errors[label].append(error)
+        report[f"edge_{range_name}_hz"] = edges[range_name]
+    report["err_edge_db"] = max(abs(error) for error in errors["edge"])
+    report["err_2edge_db"] = max(abs(error) for error in errors["2edge"])
+
+    # Coupling against integrating capacitance in place, per range
+    shares = []
+    for bank, k in (("13", 1), ("31", 3)):
+        ratios = {}
+        for range_name in RANGE_NAMES:
+            ratios[range_name] = params[f"c_{bank}_{range_name}"] / params[f"c_int{k}_{range_name}"]
+            report[f"coupling_{bank}_{range_name}"] = ratios[range_name]
+        shares.append(100.0 * abs(ratios["10k"] / ratios["40k"] - 1.0))
+        report[f"coupling_{bank}_match_pct"] = shares[-1]
+    report["coupling_match_pct"] = max(shares)
+
+    # Each coupling bank must switch exactly four units
+    steps = []
+    for bank in ("13", "31"):
+        step = banks[f"c_{bank}_10k"] / banks[f"c_{bank}_40k"]
+        report[f"bank_{bank}_step"] = step
+        steps.append(100.0 * abs(step / RANGE_STEP - 1.0))
+    report["bank_step_error_pct"] = max(steps)
+    return report
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+
+def bench():
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if folder is None or not header or not netlist:
+        raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    ratio, nominal = load_design()
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+
+    passives = run_spice(folder, "passives", deck_text(
+        f"Vetleap model bench passives at {corner}", passives_body(), header, netlist,
+        [ROOT / "spice/aaf_passives.spice"]))
+    chains, banks, top = passive_params(passives)
+
+    blocks = run_spice(folder, "integrators", deck_text(
+        f"Vetleap model bench integrators at {corner}", integrators_body(), header, netlist,
+        [ROOT / "spice/aaf_passives.spice", ROOT / "spice/aaf_int1.spice",
+         ROOT / "spice/aaf_int2.spice", ROOT / "spice/aaf_int3.spice"]))
+    params = dict(chains)
+    params.update(integrator_params(blocks, banks, top))
+
+    whole = run_spice(folder, "whole", deck_text(
+        f"Vetleap model bench whole filter at {corner}", WHOLE_BODY, header, netlist,
+        [ROOT / "benches/aaf_fixture.spice", ROOT / "benches/aaf_nodeset.spice"]))
+    for name, value in whole.items():
+        if name.startswith("whole_op_") and abs(value) > OUTPUT_LIMIT:
+            raise MeasureError(f"whole filter: {name[9:]} sits {1e3 * value:.1f} mV from vcm")
+    sweeps = {name: read_sweep(folder / f"whole_rng{RANGE_INDEX[name]}.dat") for name in RANGE_NAMES}
+
+    params_path = folder / "aaf_model_params.txt"
+    write_params(params_path, params)
+
+    # Edge tones, then a sweep for the datasheet
+    edges = measured_edges(sweeps, ratio)
+    tones = [(name, factor * edges[name]) for name in RANGE_NAMES for factor in (1.0, 2.0)]
+    sweep = [(name, f) for name in RANGE_NAMES
+             for f in nominal[name] * np.logspace(-1, math.log10(5), SWEEP_TONES)]
+    gains = run_model(folder, params_path, tones + sweep)
+    modelled = dict(zip(tones + sweep, gains))
+
+    report = model_report(params, banks, sweeps, edges, modelled)
+    for range_name in RANGE_NAMES:
+        frequency, gain = sweeps[range_name]
+        rows = [f"{f:.6g} {modelled[(name, f)]:.6f} {interp_db(frequency, gain, f):.6f}"
+                for name, f in sweep if name == range_name]
+        (folder / f"model_vs_transistors_{range_name}.dat").write_text(
+            "freq_hz model_db transistor_db\n" + "\n".join(rows) + "\n")
+    for k in INTEGRATORS:
+        report[f"gbw_{k}_40k_mhz"] = params[f"gbw_{k}_40k"] / 1e6
+        report[f"a0_{k}_db"] = 20 * math.log10(params[f"a0_{k}_10k"])
+        report[f"vos_{k}_mv"] = 1e3 * params[f"vos_{k}"]
+    return report
+
+
+def main():
+    return print_figures("model.py", bench)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,246 @@
+// ----------------------------------------------------------------------------
+// aaf_model.sv          Real-number model of the leapfrog filter
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// Every voltage is differential (p minus n). Integrator k has its virtual
+// ground e[k] and its output y[k]; vout is y[2]. Index 0 of a range array is
+// the 10 kHz range (rng low), index 1 the 40 kHz range.
+//
+// The state is advanced by fourth-order Runge-Kutta at a fixed STEP_NS. The
+// fastest mode is each op-amp loop at about its unity-gain frequency (up to
+// 9 MHz, 5.7e7 1/s); 10 ns keeps its product with the step near 0.6, where
+// the method is accurate to a part in 1e4 and far from its stability limit
+// of 2.8, while a 40 kHz signal moves 2.5 mrad a step.
+
+module aaf_model #(
+    parameter real   STEP_NS = 10.0,
+    parameter string PARAMS  = ""
+) (
+    input  real  vin,
+    input  logic rng,
+    input  logic pd,
+    output real  vout
+);
+
+    // ---------------------------------------------------------------- parameters
+    // Read from a file of "name value" lines, written by the model bench
+    // from block simulations at one corner.
+
+    real r_source;                  // source resistance per side
+    real r_in, r_11, r_12;          // INT1 input chains
+    real r_21, r_23;                // INT2 input chains
+    real r_32, r_33;                // INT3 input chains
+    real c_int   [3][2];            // integrating capacitance in place
+    real c_13    [2];               // coupling y3 into INT1
+    real c_31    [2];               // coupling y1 into INT3
+    real c_par   [3][2];            // virtual-ground capacitance per side
+    real a0      [3][2];            // op-amp gain at DC with its real load
+    real gbw     [3][2];            // op-amp gain-bandwidth, Hz
+    real vos     [3];               // op-amp input offset
+
+    string path;
+
+    function automatic void assign_param(string name, real value);
+        case (name)
+            "r_source":   r_source   = value;
+            "r_in":       r_in       = value;
+            "r_11":       r_11       = value;
+            "r_12":       r_12       = value;
+            "r_21":       r_21       = value;
+            "r_23":       r_23       = value;
+            "r_32":       r_32       = value;
+            "r_33":       r_33       = value;
+            "c_int1_10k": c_int[0][0] = value;
+            "c_int1_40k": c_int[0][1] = value;
+            "c_int2_10k": c_int[1][0] = value;
+            "c_int2_40k": c_int[1][1] = value;
+            "c_int3_10k": c_int[2][0] = value;
+            "c_int3_40k": c_int[2][1] = value;
+            "c_13_10k":   c_13[0]    = value;
+            "c_13_40k":   c_13[1]    = value;
+            "c_31_10k":   c_31[0]    = value;
+            "c_31_40k":   c_31[1]    = value;
+            "c_par1_10k": c_par[0][0] = value;
+            "c_par1_40k": c_par[0][1] = value;
+            "c_par2_10k": c_par[1][0] = value;
+            "c_par2_40k": c_par[1][1] = value;
+            "c_par3_10k": c_par[2][0] = value;
+            "c_par3_40k": c_par[2][1] = value;
+            "a0_1_10k":   a0[0][0]   = value;
+            "a0_1_40k":   a0[0][1]   = value;
+            "a0_2_10k":   a0[1][0]   = value;
+            "a0_2_40k":   a0[1][1]   = value;
+            "a0_3_10k":   a0[2][0]   = value;
+            "a0_3_40k":   a0[2][1]   = value;
+            "gbw_1_10k":  gbw[0][0]  = value;
+            "gbw_1_40k":  gbw[0][1]  = value;
+            "gbw_2_10k":  gbw[1][0]  = value;
+            "gbw_2_40k":  gbw[1][1]  = value;
+            "gbw_3_10k":  gbw[2][0]  = value;
+            "gbw_3_40k":  gbw[2][1]  = value;
+            "vos_1":      vos[0]     = value;
+            "vos_2":      vos[1]     = value;
+            "vos_3":      vos[2]     = value;
+            default:      $fatal(1, "aaf_model: %s: unknown parameter %s", path, name);
+        endcase
+    endfunction
+
+    localparam int PARAM_COUNT = 39;
+
+    task automatic load_params();
+        int    file;
+        int    count;
+        int    number;
+        string line;
+        string name;
+        real   value;
+
+        path = PARAMS;
+        if (path == "" && !$value$plusargs("aaf_params=%s", path))
+            $fatal(1, "aaf_model: no parameter file (+aaf_params=FILE)");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "aaf_model: cannot open %s", path);
+
+        // Lines starting with # are comments
+        count  = 0;
+        number = 0;
+        while ($fgets(line, file) != 0) begin
+            number = number + 1;
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
+            if ($sscanf(line, "%s %f", name, value) != 2)
+                $fatal(1, "aaf_model: %s: unreadable line %0d", path, number);
+            assign_param(name, value);
+            count = count + 1;
+        end
+        $fclose(file);
+        if (count != PARAM_COUNT)
+            $fatal(1, "aaf_model: %s holds %0d values, %0d expected", path, count, PARAM_COUNT);
+    endtask
+
+    // ---------------------------------------------------------------- state equations
+
+    real e [3];
+    real y [3];
+    int  range;
+
+    // Op-amp k holds y = A e with one pole: dy/dt = wp (a0 (e - vos) - y).
+    // Each virtual ground sums its input currents, the integrating capacitor
+    // from the output, the coupling capacitor from the far output and its own
+    // capacitance to ground:
+    //   (c_int + c_cpl + c_par) de/dt = sum g (s - e) - c_int dy/dt + c_cpl dc/dt
+    // A crossed pair at the top level enters as s = -y.
+    task automatic slopes(input real vin_now, input real e_now[3], input real y_now[3],
+                          output real de[3], output real dy[3]);
+        real wp;
+        real sum1, sum2, sum3;
+
+        for (int k = 0; k < 3; k++) begin
+            wp = 2.0 * 3.141592653589793 * gbw[k][range] / a0[k][range];
+            dy[k] = wp * (a0[k][range] * (e_now[k] - vos[k]) - y_now[k]);
+        end
+
+        sum1 = 1.0 / (r_in + r_source) * (vin_now - e_now[0])
+             + 1.0 / r_11 * (-y_now[0] - e_now[0])
+             + 1.0 / r_12 * (-y_now[1] - e_now[0]);
+        sum2 = 1.0 / r_21 * (y_now[0] - e_now[1])
+             + 1.0 / r_23 * (-y_now[2] - e_now[1]);
+        sum3 = 1.0 / r_32 * (y_now[1] - e_now[2])
+             + 1.0 / r_33 * (-y_now[2] - e_now[2]);
+
+        de[0] = (sum1 - c_int[0][range] * dy[0] + c_13[range] * dy[2])
+              / (c_int[0][range] + c_13[range] + c_par[0][range]);
+        de[1] = (sum2 - c_int[1][range] * dy[1])
+              / (c_int[1][range] + c_par[1][range]);
+        de[2] = (sum3 - c_int[2][range] * dy[2] + c_31[range] * dy[0])
+              / (c_int[2][range] + c_31[range] + c_par[2][range]);
+    endtask
+
+    task automatic step(input real vin_now, input real h);
+        real e1[3], y1[3], e2[3], y2[3], e3[3], y3[3], e4[3], y4[3];
+        real et[3], yt[3];
+
+        slopes(vin_now, e, y, e1, y1);
+        for (int k = 0; k < 3; k++) begin
+            et[k] = e[k] + 0.5 * h * e1[k];
+            yt[k] = y[k] + 0.5 * h * y1[k];
+        end
+        slopes(vin_now, et, yt, e2, y2);
+        for (int k = 0; k < 3; k++) begin
+            et[k] = e[k] + 0.5 * h * e2[k];
+            yt[k] = y[k] + 0.5 * h * y2[k];
+        end
+        slopes(vin_now, et, yt, e3, y3);
+        for (int k = 0; k < 3; k++) begin
+            et[k] = e[k] + h * e3[k];
+            yt[k] = y[k] + h * y3[k];
+        end
+        slopes(vin_now, et, yt, e4, y4);
+        for (int k = 0; k < 3; k++) begin
+            e[k] = e[k] + h / 6.0 * (e1[k] + 2.0 * e2[k] + 2.0 * e3[k] + e4[k]);
+            y[k] = y[k] + h / 6.0 * (y1[k] + 2.0 * y2[k] + 2.0 * y3[k] + y4[k]);
+        end
+    endtask
+
+    // ---------------------------------------------------------------- range change
+    // Groups that join hold no charge, and groups that leave take theirs,
+    // so the charge of the groups kept stays on each virtual ground while
+    // the op-amp outputs cannot jump. The op-amps then restore the virtual
+    // grounds, which leaves each state at the kept share (a quarter when the
+    // 10 kHz groups join).
+    task automatic change_range(input int next);
+        real kept_13, kept_31;
+        real kept [3];
+        real charge;
+
+        for (int k = 0; k < 3; k++)
+            kept[k] = (c_int[k][next] < c_int[k][range]) ? c_int[k][next] : c_int[k][range];
+        kept_13 = (c_13[next] < c_13[range]) ? c_13[next] : c_13[range];
+        kept_31 = (c_31[next] < c_31[range]) ? c_31[next] : c_31[range];
+
+        charge = kept[0] * (e[0] + y[0]) + kept_13 * (e[0] - y[2]) + c_par[0][range] * e[0];
+        e[0] = (charge - c_int[0][next] * y[0] + c_13[next] * y[2])
+             / (c_int[0][next] + c_13[next] + c_par[0][next]);
+
+        charge = kept[1] * (e[1] + y[1]) + c_par[1][range] * e[1];
+        e[1] = (charge - c_int[1][next] * y[1]) / (c_int[1][next] + c_par[1][next]);
+
+        charge = kept[2] * (e[2] + y[2]) + kept_31 * (e[2] - y[0]) + c_par[2][range] * e[2];
+        e[2] = (charge - c_int[2][next] * y[2] + c_31[next] * y[0])
+             / (c_int[2][next] + c_31[next] + c_par[2][next]);
+
+        range = next;
+    endtask
+
+    // ---------------------------------------------------------------- time loop
+    // Power-down discharges every group, so release starts from zero.
+
+    initial begin
+        load_params();
+        for (int k = 0; k < 3; k++) begin
+            e[k] = 0.0;
+            y[k] = 0.0;
+        end
+        range = (rng === 1'b1) ? 1 : 0;
+        vout  = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        if (pd !== 1'b0) begin
+            for (int k = 0; k < 3; k++) begin
+                e[k] = 0.0;
+                y[k] = 0.0;
+            end
+            range = (rng === 1'b1) ? 1 : 0;
+        end else begin
+            if (((rng === 1'b1) ? 1 : 0) != range)
+                change_range((rng === 1'b1) ? 1 : 0);
+            step(vin, STEP_NS * 1e-9);
+        end
+        vout = y[2];
+    end
+
+endmodule
