@@ -128,3 +128,9 @@ layout: build/layout/aaf_int1.gds
 build/layout/aaf_int1.gds: layout/aaf_int1.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/aaf_int1.tcl < /dev/null
 	@test -s $@ || { echo "error: no layout written to $@"; exit 1; }
+
+# ---------------------------------------------------------------- ready logic
+# The reset bench of aaf_ctrl under Icarus
+.PHONY: ctrl-reset
+ctrl-reset:
+	$(PYTHON) benches/ctrl_reset.py
