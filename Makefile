@@ -130,7 +130,11 @@ build/layout/aaf_int1.gds: layout/aaf_int1.tcl
 	@test -s $@ || { echo "error: no layout written to $@"; exit 1; }
 
 # ---------------------------------------------------------------- ready logic
-# The reset bench of aaf_ctrl under Icarus
-.PHONY: ctrl-reset
+# The reset bench of aaf_ctrl under Icarus, and its stock OpenROAD flow into
+# build/ctrl_flow with the routed figures
+.PHONY: ctrl-reset ctrl-flow
 ctrl-reset:
 	$(PYTHON) benches/ctrl_reset.py
+
+ctrl-flow:
+	$(PYTHON) benches/ctrl_flow.py
