@@ -32,6 +32,11 @@ foreach rv 0 1
   noise v(outp,outn) vinp dec 20 10 40k
   let output_total = onoise_total
   wrdata noise_rng{$rv}.dat output_total
+
+  * The density sits in the plot made just before the totals. Its name moves
+  * on with every noise run, so it is reached with setplot previous.
+  setplot previous
+  wrdata noise_density_rng{$rv}.dat onoise_spectrum
 end
 .endc
 
