@@ -113,6 +113,16 @@ crossings: netlists values layout
 signoff: netlists values
 	$(SIGNOFF) run signoff/aaf.toml
 
+# ---------------------------------------------------------------- plots
+# The datasheet's plots from the sign-off run in build/signoff/aaf and the
+# layout in build/layout. PLOT_FLAGS can name another run or allow missing
+# inputs, for example PLOT_FLAGS="--run DIR --skip-missing".
+PLOT_FLAGS ?=
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_FLAGS)
+
 clean:
 	rm -rf build spec
 

@@ -194,11 +194,12 @@ following table.
 | `make crossings` | Runs the shortest benches at the crossings beyond the five corners and writes `build/crossings.md` |
 | `make layout` | Draws INT1 from `layout/aaf_int1.tcl` into `build/layout/aaf_int1.gds` |
 | `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample |
+| `make plots` | Draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/aaf` and the INT1 layout |
 | `bash .ci/run` | What CI runs on a clean clone |
 
 ## 7. Tools
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy, scipy, matplotlib and pytest,
 the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command
 installed on the machine. `signoff` runs the benches at every corner and
 holds each figure to the specification's limits. Only a run whose last line
@@ -219,4 +220,4 @@ The sources are arranged as in the following table.
 | `benches/` | ngspice benches, their measurement scripts, the crossing configuration and single-cell checks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the derivation and the measurements, cases and planted faults |
-| `doc/` | Review record, crossing results and design notes |
+| `doc/` | Review record, crossing results, design notes, and `plots.py` with the plots that it draws |
