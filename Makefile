@@ -13,10 +13,10 @@ LVS_CELLS = aaf_ota aaf_bank aaf_intbank
 LVS_NETLISTS = $(LVS_CELLS:%=build/netlist/lvs/%.spice)
 BENCHES  = ac noise offset power thd tran stab startup sample
 
-.PHONY: all netlists values model test typical crossings signoff clean
+.PHONY: all netlists values model ctrl-bench test typical crossings signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists model
+all: netlists model ctrl-bench
 
 # ---------------------------------------------------------------- leaf netlists
 # xschem returns non-zero on an open pin, and an empty netlist is a failure
@@ -71,6 +71,21 @@ build/model/aaf_tone: $(MODEL_SOURCES)
 	    -Mdir build/model/obj -o aaf_tone
 	cp build/model/obj/aaf_tone $@
 
+# ---------------------------------------------------------------- ready logic bench
+# aaf_ctrl with the model under Verilator, which the ctrl_bench bench runs.
+# The RTL carries no timescale, and the bench's delays follow the clock it
+# is given, which Verilator would otherwise report.
+CTRL_BENCH_SOURCES = rtl/aaf_ctrl.sv model/aaf_model.sv benches/ctrl_bench.sv
+
+ctrl-bench: build/ctrl/ctrl_bench
+
+build/ctrl/ctrl_bench: $(CTRL_BENCH_SOURCES)
+	@mkdir -p build/ctrl
+	$(VERILATOR) --binary --timing -Wall -Wno-ZERODLY --timescale 1ns/1ps \
+	    --top-module ctrl_bench $(CTRL_BENCH_SOURCES) \
+	    -Mdir build/ctrl/obj -o ctrl_bench
+	cp build/ctrl/obj/ctrl_bench $@
+
 # ---------------------------------------------------------------- derivation
 values:
 	$(PYTHON) design/leapfrog.py --check
@@ -123,7 +138,7 @@ crossings: netlists values layout
 	 status=$$?; cat build/crossings.md; exit $$status
 
 # ---------------------------------------------------------------- sign-off
-signoff: netlists values model
+signoff: netlists values model ctrl-bench
 	$(SIGNOFF) run signoff/aaf.toml
 
 # ---------------------------------------------------------------- plots

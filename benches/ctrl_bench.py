@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# ctrl_bench.py         Runs the aaf_ctrl testbench with the model
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build/ctrl/ctrl_bench"
+TIMEOUT_S = 900
+
+# Model time constants and clocks: the highest clk and a tenth of it
+PARAMS = ("tt", "slow_cold")
+CLOCKS_MHZ = (1.0, 0.1)
+
+FIGURE = re.compile(r"^(checks|failures) = (\d+)$")
+FAIL = re.compile(r"^FAIL ")
+
+
+class BenchError(Exception):
+    pass
+
+
+def bench_figures(text):
+    """Checks and failures of one run, which must print both once and agree with its FAIL lines."""
+    figures = {}
+    listed = 0
+    for line in text.splitlines():
+        line = line.strip()
+        if FAIL.match(line):
+            listed += 1
+            continue
+        match = FIGURE.match(line)
+        if match:
+            if match.group(1) in figures:
+                raise BenchError(f"{match.group(1)} printed twice")
+            figures[match.group(1)] = int(match.group(2))
+    for name in ("checks", "failures"):
+        if name not in figures:
+            raise BenchError(f"no {name} line")
+    if figures["failures"] != listed:
+        raise BenchError(f"{figures['failures']} failures counted, {listed} listed")
+    if figures["checks"] < figures["failures"]:
+        raise BenchError("more failures than checks")
+    return figures
+
+
+def run(folder, params, clock_mhz):
+    if not BINARY.is_file():
+        raise BenchError(f"{BINARY}: not built (make ctrl-bench)")
+    path = ROOT / "model/params" / f"{params}.txt"
+    if not path.is_file():
+        raise BenchError(f"{path}: no model parameters")
+    try:
+        result = subprocess.run([str(BINARY), f"+aaf_params={path}", f"+clk_mhz={clock_mhz:g}"],
+                                cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{params} at {clock_mhz:g} MHz: no result in {TIMEOUT_S} s") from None
+    log = folder / f"ctrl_bench_{params}_{clock_mhz:g}mhz.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{params} at {clock_mhz:g} MHz: exited with {result.returncode}, see {log.name}")
+    try:
+        return bench_figures(result.stdout)
+    except BenchError as error:
+        raise BenchError(f"{log.name}: {error}") from None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/ctrl"))
+    folder.mkdir(parents=True, exist_ok=True)
+    totals = {"checks": 0, "failures": 0}
+    try:
+        for params in PARAMS:
+            for clock_mhz in CLOCKS_MHZ:
+                figures = run(folder, params, clock_mhz)
+                for name in totals:
+                    totals[name] += figures[name]
+    except BenchError as error:
+        print(f"ctrl_bench.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in totals.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
