@@ -71,6 +71,22 @@ build/model/aaf_tone: $(MODEL_SOURCES)
 	    -Mdir build/model/obj -o aaf_tone
 	cp build/model/obj/aaf_tone $@
 
+# ---------------------------------------------------------------- spectrum
+# The model's output as the converter samples it, with a tone in band and
+# one that aliases into the band, in both ranges
+PARAMS ?= model/params/tt.txt
+SPECTRUM_SOURCES = model/aaf_model.sv model/aaf_spectrum.sv
+
+.PHONY: spectrum
+spectrum: build/model/aaf_spectrum
+	$(PYTHON) model/spectrum.py --params $(PARAMS)
+
+build/model/aaf_spectrum: $(SPECTRUM_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR) --binary --timing -Wall --build-jobs 2 --top-module aaf_spectrum $(SPECTRUM_SOURCES) \
+	    -Mdir build/model/obj_spectrum -o aaf_spectrum
+	cp build/model/obj_spectrum/aaf_spectrum $@
+
 # ---------------------------------------------------------------- derivation
 values:
 	$(PYTHON) design/leapfrog.py --check

@@ -195,6 +195,7 @@ following table.
 | `make layout` | Draws INT1 from `layout/aaf_int1.tcl` into `build/layout/aaf_int1.gds` |
 | `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample |
 | `make plots` | Draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/aaf` and the INT1 layout |
+| `make spectrum` | Samples the model at 200 kS/s with an in-band tone and an aliasing tone in each range, prints the levels and draws `doc/model_spectrum.png` |
 | `bash .ci/run` | What CI runs on a clean clone |
 
 ## 7. Tools
