@@ -23,7 +23,7 @@ MODEL_TIMEOUT_S = 600
 
 SOURCE_OHM = 5000.0
 OUTPUT_LIMIT = 20e-3
-SWEEP_TONES = 14
+SWEEP_TONES = 41
 
 # Chains by parameter name, and the banks of every integrator
 CHAINS = {
