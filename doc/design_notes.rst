@@ -322,3 +322,51 @@ INT1's LVS reference holds aaf_bank with its unit size written in, which
 shadows the parameterised aaf_bank that the int1_loop bench needs for the
 Cc31 bank. ``signoff sim --schematic`` on ``signoff/aaf_int1.toml`` fails
 for this reason. Ordinary runs use the extraction and are not affected.
+
+6. Model
+========
+
+6.1 Stopband 0.4 dB above the transistors
+-----------------------------------------
+
+The first model bench took each integrating and coupling capacitance from
+the bank cell simulated alone. At tt it agreed with the transistors within
+0.04 dB at the edge but read 0.41 dB (10 kHz range) and 0.43 dB (40 kHz
+range) high at twice the edge, and about 0.42 dB high across the stopband.
+INT1's output was 5% low above the edge in both ranges. The cause is the
+drawn INT1: its extraction adds 1.1 pF (4.7%) to C0 in the 10 kHz range and
+0.31 pF (5.1%) in the 40 kHz range, and 57 fF and 26 fF to Cc13, mostly as
+wiring between the output nets and the virtual grounds (284 fF from outn to
+vgp in the extracted netlist). The bench now reads every integrator's own
+capacitance in place, from the current into its virtual-ground port with
+the main path driven and then with the coupling port driven, and the
+errors fell to 0.04 dB and 0.02 dB at tt (``signoff sim signoff/aaf.toml
+model --corner tt``, INT1 extracted).
+
+The same readings show that the drawn INT1's coupling ratio Cc13/C0 differs
+by 4.3% between the ranges, against 0.01% for INT3, which is a schematic.
+The model takes the extracted values, so its agreement holds. The wiring is
+listed as open in ``signoff/pending``, and the coupling-step row holds each
+coupling bank's own 4:1 step, which the planted coupling fault breaks.
+
+6.2 A counter lost after a loop exit
+------------------------------------
+
+In the first tone runner, a counter incremented inside a ``while`` loop of a
+timed ``initial`` block read 0 after the loop had been left by ``break``,
+although every increment had been printed, so the runner reported an empty
+tone list (Verilator 5.046). The loops now end on their own condition.
+
+7. Ready logic
+==============
+
+7.1 Checks at the instant of an edge
+------------------------------------
+
+The first ready bench reported one failure in every range-up case, 76 mV
+at tt and 1 MHz, and ready falling on its own after an rng edge in the
+glitch case. Both came from sampling in the same time step as the edge:
+the watch compared the output with the new range's reference before the
+clear had reached ready, and the wait for ready saw the old high value and
+returned at once. The watch now runs a quarter nanosecond off every event,
+and each wait for ready starts 1 ns after its event.
