@@ -50,8 +50,11 @@ hand from the plan, not simulations.
      - ready falls asynchronously on pd and on any rng edge, and its count
        covers the slow_cold settling with 20% margin.
      - startup bench prints the settling after a range change at every
-       corner; the ready logic and its bench come with aaf_ctrl
-     - partly
+       corner, the ready_delay rows hold it below the delay, and
+       ctrl_bench runs the ready logic around the model with the clock
+       stopped, at 1 MHz and at 100 kHz, with the planted fault that
+       leaves ready set on a range change
+     - yes
    * - 3
      - The PMOS half of a pfet_01v8 transmission gate at vcm never conducts
        at 1.62 V, and the NMOS half is at threshold.
@@ -82,8 +85,9 @@ hand from the plan, not simulations.
      - minor
      - Unity-gain frequencies to 0.3% and coupling ratios to 1% from block
        simulations, compared at the measured edge and twice it.
-     - model_edge and model_2edge rows
-     - no, the model is not built
+     - model_edge and model_2edge rows, and model_coupling_step on the
+       coupling banks
+     - yes
    * - 7
      - A 7 MHz GBW floor gives 0.501 dB of 40 kHz ripple.
      - minor
@@ -134,13 +138,15 @@ present state, lettered to keep them apart from the numbered findings.
        mode and the differential settling in both ranges.
      - bench built. In a whole ``signoff run`` on the schematic it
        measured 97 us in the 40 kHz range at slow_cold, so a 102 us count
-       has no margin. The delay's basis is now section 5 of the Vetleap
-       README, and the count comes with aaf_ctrl.
+       has no margin. The counts of aaf_ctrl (600 and 160 clk cycles) are
+       sized from the worst of the five corners, as section 5 of the
+       Vetleap README gives.
    * - B
      - No clk frequency is stated, so the ready count has no defined delay.
      - The maximum clk frequency goes into the port table and datasheet,
        and the counts, the logic bench and the flow use it.
-     - open with aaf_ctrl, listed as pending
+     - done: 1 MHz at most, in the README's pin table and the datasheet,
+       and used by the counts, ctrl_bench and the flow's constraints
    * - C
      - Every bench keeps 4 pF connected, so recovery from the converter's
        sampling network being reconnected is never tested.
@@ -243,9 +249,9 @@ b2b19cb, which ran the redesigned op-amp with INT1 extracted.
        highest clk with 20% margin, as stated in section 5 of the Vetleap
        README.
      - settle_pd and settle_range figures of the startup bench at every
-       corner and crossing. The row that holds them below the delay comes
-       with aaf_ctrl.
-     - no, aaf_ctrl is not built
+       corner and crossing, held below the delay by the rows
+       ready_delay_pd_10k, ready_delay_pd_40k and ready_delay_range
+     - yes
    * - 16
      - Estimated loads on inner nets of the leaves can neither stay in a
        drawn cell nor move up, a 6 pF group drawn as four units fails LVS

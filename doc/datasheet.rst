@@ -1,0 +1,569 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst        Vetleap anti-aliasing filter datasheet
+.. ---------------------------------------------------------------------------
+
+=================================================
+Vetleap third-order elliptic anti-aliasing filter
+=================================================
+
+1. Description
+==============
+
+Vetleap is a fully differential third-order elliptic low-pass filter on
+SKY130 that sits in front of a 10-bit SAR converter sampling at 200 kS/s in
+the sensor hub of a wearable patch. It is an active-RC leapfrog of a doubly
+terminated LC ladder with 0.4 dB ripple and 42 dB stopband attenuation. The
+capacitor across the ladder's series inductor becomes capacitive
+cross-coupling between the outer integrators, which places a transmission
+zero at 3.46 times the passband edge. The pin ``rng`` selects a 10 kHz or a
+40 kHz passband edge by switching every integrating and coupling capacitor
+by exactly 4:1 while the resistors stay fixed. A small logic block,
+aaf_ctrl, raises a ready flag once the output has settled after power-up,
+power-down release or a range change.
+
+The signal path is drawn below for one side. Each integrator sums the
+inputs on its left, and a minus sign is a crossed pair of wires.
+
+::
+
+                    +---------+
+  in   --- Rin  --->|         |
+  y1   --- R11  -->(-)        |
+  y2   --- R12  -->(-)  INT1  |----> y1
+  y3   --- Cc13 --->|         |
+                    +---------+
+                    +---------+
+  y1   --- R21  --->|         |
+  y3   --- R23  -->(-)  INT2  |----> y2
+                    +---------+
+                    +---------+
+  y2   --- R32  --->|         |
+  y3   --- R33  -->(-)  INT3  |----> y3 ---> out (converter, 4 pF)
+  y1   --- Cc31 --->|         |
+                    +---------+
+
+  rng, pd ---> banks, op-amps, bias          clk, rst_n, rng, pd ---> aaf_ctrl ---> ready
+
+Each integrator is a two-stage Miller op-amp with an NMOS input pair and
+continuous-time resistive common-mode feedback, an integrating bank of
+cap_mim_m3_1 units switched by low-threshold transmission gates, and chains
+of res_high_po units. The analog path never waits on the clock.
+
+2. Pins
+=======
+
+The pins are listed in the following table. The source resistance and the
+load belong to the design: Rin is the derived input resistance less the
+source's 5 kOhm per side, and INT3 is compensated for 4 pF per side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - inp, inn
+     - analog input
+     - common mode at vcm, 1 Vpp differential nominal
+     - from a source of 5 kOhm per side
+   * - outp, outn
+     - analog output
+     - common mode at vcm
+     - to the converter's sampling network, 4 pF per side
+   * - vcm
+     - analog input
+     - vdd/2, within 50 mV
+     - common-mode reference, loads gates only
+   * - ibias
+     - current input
+     - 2 uA into the pin
+     - bias, switched to vss in power-down
+   * - rng
+     - CMOS input
+     - 1 selects 40 kHz, 0 selects 10 kHz
+     - asynchronous to clk
+   * - pd
+     - CMOS input
+     - 1 powers the filter down
+     - asynchronous to clk
+   * - clk
+     - CMOS input
+     - at most 1 MHz
+     - aaf_ctrl only
+   * - rst_n
+     - CMOS input
+     - 0 resets aaf_ctrl
+     - asynchronous assertion
+   * - ready
+     - CMOS output
+     - 1 when the output has settled
+     - see section 5
+
+3. Operating conditions
+=======================
+
+The filter is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Minimum
+     - Nominal
+     - Maximum
+   * - Supply vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - vcm
+     - vdd/2 - 50 mV
+     - vdd/2
+     - vdd/2 + 50 mV
+   * - Source resistance per side
+     -
+     - 5 kOhm
+     -
+   * - Load per side
+     -
+     - 4 pF
+     -
+   * - Bias current into ibias
+     -
+     - 2 uA
+     -
+   * - clk frequency
+     -
+     -
+     - 1 MHz
+
+Every characteristic is judged at the five corners in the following table.
+The last two set the passives against the transistors. Mismatch figures
+take 30 fixed seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 32
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temperature
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+   * - slow_cold_rc_fast
+     - ss
+     - 1.62 V
+     - -20 C
+     - low
+   * - fast_hot_rc_slow
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+4. Characteristics
+==================
+
+The figures in this section come from one run of ``make signoff``
+(``signoff run signoff/aaf.toml``) at commit b404e70, which ended
+``SIGNOFF OPEN`` with all 42 rows met and only the planted start-up aid
+fault open. INT1 is its extracted layout in every bench, and INT2, INT3
+and the bias tree are schematics with estimated wire loads. Typical is tt,
+and minimum and maximum are over the five corners, or over the 30 mismatch
+samples where a figure is marked so. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 19 14
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Passband ripple, 10 kHz range
+     - 0.447
+     - 0.460
+     - 0.470
+     - at most 0.8
+     - dB
+   * - Passband ripple, 40 kHz range
+     - 0.565
+     - 0.585
+     - 0.620
+     - at most 0.8
+     - dB
+   * - Passband ripple, mismatch, 10 / 40 kHz
+     - 0.458 / 0.580
+     -
+     - 0.464 / 0.592
+     - at most 0.8
+     - dB
+   * - Attenuation from 3 edges to 1 MHz, 10 kHz range
+     - 40.9
+     - 41.1
+     - 41.3
+     - at least 38
+     - dB
+   * - Attenuation from 3 edges to 1 MHz, 40 kHz range
+     - 41.4
+     - 41.6
+     - 41.7
+     - at least 38
+     - dB
+   * - Ratio of the -3 dB frequencies
+     - 4.004
+     - 4.006
+     - 4.008
+     - 3.92 to 4.08
+     -
+   * - -3 dB frequency against nominal, untrimmed, 10 kHz range
+     - -27.5
+     - -1.0
+     - +38.5
+     - within 25 (stretch)
+     - %
+   * - -3 dB frequency against nominal, untrimmed, 40 kHz range
+     - -27.4
+     - -0.8
+     - +38.8
+     - within 25 (stretch)
+     - %
+   * - Output offset, mismatch
+     - 0.14
+     -
+     - 4.73
+     - at most 10
+     - mV
+   * - THD, 1 kHz, 1 Vpp, 40 kHz range
+     - -123.5
+     - -122.0
+     - -119.2
+     - at most -60
+     - dB
+   * - Output noise 10 Hz to 40 kHz, 10 kHz range
+     - 49.1
+     - 55.4
+     - 63.3
+     - at most 120
+     - uVrms
+   * - Output noise 10 Hz to 40 kHz, 40 kHz range
+     - 62.8
+     - 78.6
+     - 94.2
+     - at most 120
+     - uVrms
+   * - Power with the bias current, either range
+     -
+     - 676
+     -
+     - at most 750 at tt
+     - uW
+   * - Gain error of a 1 kHz tone
+     - 0.038
+     - 0.044
+     - 0.063
+     - at most 1.0
+     - dB
+   * - Rejection of a tone at 5 edges
+     - 42.3
+     - 42.9
+     - 57.3
+     - at least 38
+     - dB
+   * - Differential loop phase margin
+     - 65.6
+     - 71.1
+     - 81.5
+     - at least 60
+     - deg
+   * - Common-mode loop phase margin
+     - 54.3
+     - 60.0
+     - 68.2
+     - at least 45
+     - deg
+   * - Gain margin (project row)
+     - 11.7
+     - 16.0
+     - 17.1
+     - at least 10
+     - dB
+   * - Common-mode start-up
+     - 1.54
+     - 1.72
+     - 2.28
+     - at most 50
+     - us
+   * - Output common-mode error, corners / mismatch
+     - 0.11 / 0.65
+     - 0.15
+     - 0.27 / 4.27
+     - at most 2 / 5
+     - mV
+   * - Error at the end of the converter's acquisition
+     - 0.102
+     - 0.119
+     - 0.119
+     - at most 0.5
+     - mV
+   * - Model against transistors at the edge
+     - 0.035
+     - 0.039
+     - 0.044
+     - at most 0.5
+     - dB
+   * - Model against transistors at twice the edge
+     - 0.017
+     - 0.021
+     - 0.023
+     - at most 0.5
+     - dB
+
+THD covers transistor distortion only, because the kit's res_high_po model
+has no voltage coefficient and its cap_mim_m3_1 model is linear. The power
+row is held at tt. For information, the power bench gives 585 uW at
+slow_cold and 768 uW at fast_hot. With vcm 50 mV away from vdd/2 at
+slow_cold, the 1 kHz gain error is at most 0.057 dB and the rejection at
+least 42.3 dB. The 40 kHz ripple misses the stretch goal of 0.5 dB, and the
+untrimmed -3 dB frequency misses its stretch goal of 25% at the corners
+where passives and transistors meet their opposite ends.
+
+The response of both ranges at the five corners is shown below.
+
+.. image:: response_10k.png
+.. image:: response_40k.png
+
+The output noise density at tt, from the same run, is shown below.
+
+.. image:: noise_density.png
+
+The offset over the 30 mismatch samples is shown below.
+
+.. image:: offset_histogram.png
+
+5. Mode changes and ready timing
+================================
+
+Power-down opens the bias tree and discharges every capacitor group, so the
+filter restarts from zero on release. A range change connects or removes
+uncharged groups. Going to the 10 kHz range leaves each state at a quarter
+of its value, and the slowest pole pair (-0.315 +- j1.050 times the edge
+frequency) then sets the settling. The analog path settles on its own, and
+ready tells the converter when the output is within 0.5 mV (half an LSB at
+1 V differential full scale) of its final value.
+
+ready falls at once, without a clock, when pd rises, when rst_n falls, and
+on any edge of rng, including a glitch shorter than a clock period. It
+rises after the count in the following table, which starts when the clear
+has been released through a two-stage synchroniser. At the highest clk the
+delay covers the worst transistor settling over the five corners with at
+least 23% margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Range after the event
+     - Count (clk cycles)
+     - Delay at 1 MHz
+     - Worst settling
+     - At corner
+   * - 10 kHz, after pd release
+     - 600
+     - 600 us
+     - 485 us
+     - fast_hot_rc_slow
+   * - 10 kHz, after a range change
+     - 600
+     - 600 us
+     - 285 us
+     - fast_hot_rc_slow
+   * - 40 kHz, after pd release or a range change
+     - 160
+     - 160 us
+     - 124 us
+     - fast_hot_rc_slow
+
+The settling figures are the startup bench's, from the run of section 4.
+The rows ready_delay_pd_10k, ready_delay_pd_40k and ready_delay_range hold
+them below these delays at every corner. A slower clk lengthens the delay
+in proportion and is always safe. The settling of the differential output
+after each event is shown below against the ready delays.
+
+.. image:: ready_settling.png
+
+The ready logic is checked by the figures in the following table, from the
+run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Check
+     - Result
+     - Limit
+   * - Self-checking bench around the model, failures
+     - 0
+     - 0
+   * - Self-checks that ran
+     - 192
+     - at least 20
+   * - Unknown outputs after reset (Icarus)
+     - 0
+     - 0
+   * - Routing violations, stock OpenROAD flow, sky130hd
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 3.30 ns
+     - at least 0
+   * - Worst hold slack, slow and fast corners
+     - 0.140 ns
+     - at least 0
+   * - Timing derate
+     - 5%
+     - at least 5%
+
+The bench runs the model with its tt and its slow_cold parameters, with clk
+at 1 MHz and at 100 kHz. Its cases are power-up, a pd pulse, range changes
+in both directions, range changes during a count, pd during a count, an rng
+glitch of 0.3 clock periods, reset during a count, an rng edge with the
+clock stopped and power-up in the 40 kHz range. Ready must never be high
+while the output is more than 0.5 mV from a copy of the model that never
+leaves the present range, and it must rise within the count plus four
+clock periods. The setup slack is set by a 10 ns bound on the asynchronous
+inputs, and the slacks come from the flow's one extraction at nominal RC.
+The routed block holds 108 cells in 871 um2 of cell area.
+
+6. Model
+========
+
+model/aaf_model.sv is a real-number SystemVerilog model of the filter for
+chip simulations and for long records. Every voltage in it is differential.
+For integrator k with virtual ground e, output y and input sources s, it
+solves
+
+::
+
+  dy/dt = 2 pi GBW / A0 * (A0 (e - vos) - y)
+  (C + Cc + Cp) de/dt = sum G (s - e) - C dy/dt + Cc dc/dt
+
+where c is the far output on the coupling capacitor Cc, G is each input
+chain's conductance (the source's 5 kOhm per side added to Rin) and Cp is
+the capacitance of the virtual ground. A crossed pair enters as s = -y. A
+range change conserves the charge of the groups that stay connected, and
+pd sets every state to zero. The state is advanced by fourth-order
+Runge-Kutta at a fixed 10 ns step, at which the fastest mode, each op-amp
+loop near its unity-gain frequency, is resolved to a part in 1e4.
+
+Its parameters are read from a file of ``name value`` lines given by the
+plusarg ``+aaf_params=FILE`` or by the PARAMS parameter, and a missing,
+short or unreadable file stops the simulation. The model bench writes that
+file at every corner from block simulations with the kit's models: each
+chain's resistance, each bank's own capacitance in both ranges, and, for
+each integrator in place with its real loads, the op-amp's DC gain, its
+gain-bandwidth at the range's edge, its input capacitance and offset, and
+the integrating and coupling capacitance read from the current into the
+virtual-ground port. INT1's values are those of its extraction, which adds
+about 5% to its C0 and 11.5% to Cc13 in the 40 kHz range. The files for tt
+and slow_cold are committed in model/params/.
+
+In a chip simulation the model is instantiated as follows, with the
+converter sampling ``vout``.
+
+::
+
+  aaf_model filter (.vin(vin_diff), .rng(rng), .pd(pd), .vout(vout_diff));
+  // simulator run: +aaf_params=model/params/tt.txt
+
+The bench compares the model with the whole transistor filter, simulated in
+its own deck at the same corner, at the transistors' measured edge (their
+-3 dB frequency divided by the nominal 1.1788) and at twice it. The
+agreement is listed in section 4, and the curves at the five corners come
+from ``signoff sim signoff/aaf.toml model`` at commit 0726e9d.
+
+.. image:: model_vs_transistors.png
+
+``make spectrum`` samples the model at 200 kS/s, 65536 points, with tones
+on exact FFT bins, using the tt parameters (commit 58e1766). The results
+are model figures and are listed in the following table. The model is
+linear, so its spectrum shows the response and the aliasing, not
+distortion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case, 1 Vpp differential
+     - 10 kHz range
+     - 40 kHz range
+   * - In-band tone near 1 kHz
+     - -0.044 dBFS
+     - -0.010 dBFS
+   * - Out-of-band tone and its alias
+     - 190 kHz to 10 kHz
+     - 170 kHz to 30 kHz
+   * - Alias level against the input
+     - -49.4 dB
+     - -45.2 dB
+
+.. image:: model_spectrum.png
+
+7. Layout of INT1
+=================
+
+INT1 is drawn in Magic by layout/aaf_int1.tcl with explicit coordinates. It
+holds the op-amp in a guard ring with a common-centroid input quad and
+interdigitated loads and CMFB pairs, a common-centroid array of the eight
+integrating groups of both sides with a ring of dummy units, both Cc13
+banks and their switches. ``signoff run signoff/aaf_int1.toml`` in the CI
+run at commit 285df69 ended ``SIGNOFF PASS`` with zero DRC errors, a
+matched LVS, 151,673 um2 and a worst differential loop margin of 75.6 deg
+on the extraction.
+
+The extraction adds wiring between the output-side metal3 and the
+virtual-ground leads, so the drawn INT1's coupling ratio Cc13/C0 differs by
+3.8% to 4.9% between the ranges, against 0.02% for the schematic INT3. Every
+row is still met, and the leads are listed for rerouting in
+``signoff/pending``.
+
+.. image:: aaf_int1_layout.png
+
+8. Corner crossings
+===================
+
+The crossings beyond the five corners (fast at 1.62 V at both temperature
+ends, slow at 85 C with either passive corner, fast at 1.98 V and -20 C with
+slow passives) were run once by ``make crossings`` at commit 20c6754, with
+INT1 extracted. Every binding row held at every crossing. The 40 kHz ripple
+reached 0.549 to 0.645 dB against the 0.5 dB stretch goal, and the
+untrimmed -3 dB error reached +31.5% at slow_hot_rc_fast. The worst
+settling after pd release was 418 us (10 kHz range) and 117 us (40 kHz
+range), and after a range change 268 us, all below the ready delays.

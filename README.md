@@ -8,7 +8,9 @@ between the outer integrators. The pin `rng` selects a 10 kHz passband edge
 (body sounds) or a 40 kHz edge (bio-impedance) by switching every
 integrating and coupling capacitor by exactly 4:1, so the poles and the
 notch move together while the resistors stay fixed. The filter drives the
-4 pF sampling network of a 10-bit SAR converter.
+4 pF sampling network of a 10-bit SAR converter, and a small logic block
+raises a ready flag once the output has settled. The datasheet, with its
+curves, the model and the ready timing, is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -40,6 +42,7 @@ integrating banks.
   ibias ---> aaf_bias mirror tree ---> 5 uA into each op-amp
   rng   ---> every integrating and coupling bank
   pd    ---> aaf_bias and the three op-amps
+  clk, rst_n, rng, pd ---> aaf_ctrl ---> ready
 ```
 
 ## 2. Pins
@@ -57,9 +60,9 @@ the source's 5 kOhm per side, and INT3 is compensated for 4 pF per side.
 | ibias | current input | 2 uA sourced into the pin | from the chip's bias generator, switched to vss in power-down |
 | rng | CMOS input, static | 1 selects the 40 kHz range, 0 the 10 kHz range | |
 | pd | CMOS input, static | 1 powers the filter down | |
-
-The control block aaf_ctrl, which adds clk, rst_n and the ready flag, is not
-built yet.
+| clk | CMOS input | at most 1 MHz | clock of aaf_ctrl only |
+| rst_n | CMOS input | 0 resets aaf_ctrl | asserted asynchronously |
+| ready | CMOS output | 1 once the output is within 0.5 mV of its final value | see section 5 |
 
 ## 3. Operating conditions
 
@@ -93,14 +96,16 @@ The remaining crossings of these ranges are run outside CI by
 ## 4. Results
 
 The following table gives the figures of the whole filter, keyed by row
-name. They come from one run of `signoff run signoff/aaf.toml` at commit
-b2b19cb, which ended `SIGNOFF FAIL` only on the startup_latch row (an
-initial condition on an inner net of the extracted INT1, since removed) and
-on the planted start-up aid fault listed in `signoff/pending`. INT1 is its
+name. They come from one run of `make signoff` (`signoff run
+signoff/aaf.toml`) at commit b404e70, which ended `SIGNOFF OPEN` with all
+42 rows met and one planted fault open: the start-up aid tied off, which
+the op-amp no longer needs (listed in `signoff/pending`). INT1 is its
 extracted layout in every bench, and INT2, INT3 and the bias tree are
-schematics with estimated wire loads. Each worst figure is over the five
-corners, or over 30 mismatch samples at tt where the row has samples. The
-rows below the model and logic rows are the project's own.
+schematics with estimated wire loads. The model rows compare the model with
+those netlists, and the logic rows come from the RTL, Icarus and the
+OpenROAD flow. Each worst figure is over the five corners, or over 30
+mismatch samples at tt where the row has samples. The rows from
+stability_gm down, and model_coupling_step, are the project's own.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -117,41 +122,48 @@ rows below the model and logic rows are the project's own.
 | noise_40k | at most 120 uVrms | 78.6 uVrms | 94.2 uVrms | fast_hot_rc_slow | met |
 | power_10k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
 | power_40k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
-| function_gain_typical | at most 1.0 dB | 0.0443 dB | 0.0443 dB | tt | met |
+| function_gain_typical | at most 1 dB | 0.0443 dB | 0.0443 dB | tt | met |
 | function_atten_typical | at least 38 dB | 42.9 dB | 42.9 dB | tt | met |
-| function_gain | at most 1.0 dB | 0.0443 dB | 0.0626 dB | fast_hot_rc_slow | met |
+| function_gain | at most 1 dB | 0.0443 dB | 0.0626 dB | fast_hot_rc_slow | met |
 | function_atten | at least 38 dB | 42.9 dB | 42.3 dB | slow_cold | met |
 | stability_dm | at least 60 deg | 71.1 deg | 65.6 deg | slow_cold_rc_fast | met |
 | stability_cm | at least 45 deg | 60.0 deg | 54.3 deg | slow_cold_rc_fast | met |
 | startup | at most 50 us | 1.72 us | 2.28 us | fast_hot_rc_slow | met |
-| model_edge | at most 0.5 dB | | | | pending |
-| model_2edge | at most 0.5 dB | | | | pending |
-| logic_bench | at most 0 | | | | pending |
-| logic_bench_checks | at least 20 | | | | pending |
-| logic_reset | at most 0 | | | | pending |
-| logic_route | at most 0 | | | | pending |
-| logic_setup | at least 0 ns | | | | pending |
-| logic_hold | at least 0 ns | | | | pending |
-| logic_derate | at least 5 % | | | | pending |
-| f3db_10k_untrimmed | at least -25 and at most 25 % | -0.997 % | 38.5 % | slow_cold_rc_fast | missed (stretch) |
-| f3db_40k_untrimmed | at least -25 and at most 25 % | -0.845 % | 38.8 % | slow_cold_rc_fast | missed (stretch) |
+| model_edge | at most 0.5 dB | 0.0393 dB | 0.0443 dB | slow_cold | met |
+| model_2edge | at most 0.5 dB | 0.0206 dB | 0.023 dB | slow_cold | met |
+| logic_bench | at most 0 | 0 | 0 | tt | met |
+| logic_bench_checks | at least 20 | 192 | 192 | tt | met |
+| logic_reset | at most 0 | 0 | 0 | tt | met |
+| logic_route | at most 0 | 0 | 0 | tt | met |
+| logic_setup | at least 0 ns | 3.3 ns | 3.3 ns | tt | met |
+| logic_hold | at least 0 ns | 0.14 ns | 0.14 ns | tt | met |
+| logic_derate | at least 5 % | 5 % | 5 % | tt | met |
+| f3db_10k_untrimmed | at least -25 % and at most 25 % | -0.997 % | 38.5 % | slow_cold_rc_fast | missed (stretch) |
+| f3db_40k_untrimmed | at least -25 % and at most 25 % | -0.845 % | 38.8 % | slow_cold_rc_fast | missed (stretch) |
 | ripple_10k_tight | at most 0.5 dB | 0.46 dB | 0.47 dB | fast_hot | met (stretch) |
 | ripple_40k_tight | at most 0.5 dB | 0.585 dB | 0.62 dB | fast_hot | missed (stretch) |
+| model_coupling_step | at most 1 % | 0.000547 % | 0.00363 % | fast_hot | met |
 | stability_gm | at least 10 dB | 16.0 dB | 11.7 dB | fast_hot | met |
 | startup_dm | at most 50 us | 0.643 us | 0.868 us | fast_hot_rc_slow | met |
-| startup_latch | at most 50 us | 1.55 us | | tt | met in a later `signoff sim`, see below |
+| startup_latch | at most 50 us | 1.55 us | 1.88 us | slow_cold | met |
+| ready_delay_pd_10k | at most 600 us | 323.6 us | 485.3 us | fast_hot_rc_slow | met |
+| ready_delay_pd_40k | at most 160 us | 91.4 us | 124.0 us | fast_hot_rc_slow | met |
+| ready_delay_range | at most 600 us | 203.2 us | 284.6 us | fast_hot_rc_slow | met |
 | cm_error | at most 2 mV | 0.147 mV | 0.274 mV | fast_hot | met |
 | cm_error_mismatch | at most 5 mV |  | 4.27 mV | tt sample 15 | met |
-| function_gain_vcm | at most 1.0 dB |  | 0.0568 dB | slow_cold vcm_shift=0.05 | met |
+| function_gain_vcm | at most 1 dB |  | 0.0568 dB | slow_cold vcm_shift=0.05 | met |
 | function_atten_vcm | at least 38 dB |  | 42.3 dB | slow_cold vcm_shift=-0.05 | met |
 | sample_error | at most 0.5 mV | 0.119 mV | 0.119 mV | tt | met |
 | sample_recovery | at most 1250 ns | 182.6 ns | 188.5 ns | fast_hot_rc_slow | met |
 
-The startup_latch figure comes from `signoff sim signoff/aaf.toml latch
---corner tt` on the repaired bench, with INT1 extracted. INT1 alone is
-signed off by `signoff run signoff/aaf_int1.toml`, which ended `SIGNOFF
-PASS` with zero DRC errors, a matched LVS, 151,673 um2 and a worst
-differential loop margin of 75.6 deg (slow_cold_rc_fast, extracted).
+INT1 alone is signed off by `signoff run signoff/aaf_int1.toml`, which
+ended `SIGNOFF PASS` in the CI run at commit 285df69 with zero DRC errors, a
+matched LVS, 151,673 um2 and a worst differential loop margin of 75.6 deg
+(slow_cold_rc_fast, extracted). Of the four planted faults that guard a
+part, the coupling unit left out of the 10 kHz range fails atten_10k and
+model_coupling_step, the kick sink tied off fails startup, the unit wired
+to the wrong group fails INT1's LVS and ready left set on a range change
+fails logic_bench.
 
 The power rows are held at tt. For information, the power bench gives
 585 uW at slow_cold and slow_cold_rc_fast and 768 uW at fast_hot and
@@ -162,25 +174,26 @@ THD covers transistor distortion only. The kit's res_high_po model has its
 voltage coefficient left out and its cap_mim_m3_1 model is linear, so
 neither adds distortion in simulation.
 
-Everything not built yet stands in `signoff/pending`, which CI prints.
+Everything not built yet or not met stands in `signoff/pending`, which CI
+prints.
 
 ## 5. Ready delay
 
-The ready flag of aaf_ctrl must rise only after the filter has settled.
-Its delay is sized from the worst settling to 0.5 mV (half an LSB of the
-converter at 1 V differential full scale) that the startup bench prints
-over the five corners, after pd release in both ranges (settle_pd_10k_us,
-settle_pd_40k_us) and after a range change (settle_range_us). Each count
-covers that settling at the highest clk frequency with at least 20% margin.
-aaf_ctrl is not built yet. The run of section 4 gave the following figures
-in us, the worst at fast_hot_rc_slow, where the slow passives meet the fast
-transistors.
+aaf_ctrl (`rtl/aaf_ctrl.sv`) clears ready at once, without the clock, when
+pd rises, when rst_n falls and on any edge of rng, and raises it after 600
+clk cycles in the 10 kHz range or 160 in the 40 kHz range. At the highest
+clk of 1 MHz these are 600 us and 160 us. They are sized from the worst
+settling to 0.5 mV (half an LSB of the converter at 1 V differential full
+scale) that the startup bench prints over the five corners, with at least
+20% margin, and the ready_delay rows hold every corner's settling below
+them. The run of section 4 gave the following figures in us, the worst at
+fast_hot_rc_slow, where the slow passives meet the fast transistors.
 
-| Event | tt | slow_cold | fast_hot | slow_cold_rc_fast | fast_hot_rc_slow |
-|---|---|---|---|---|---|
-| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 324 | 391 | 261 | 232 | 485 |
-| pd released after a long power-down, 0.5 V DC input, 40 kHz range | 91 | 110 | 74 | 66 | 124 |
-| range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 203 | 250 | 158 | 116 | 285 |
+| Event | tt | slow_cold | fast_hot | slow_cold_rc_fast | fast_hot_rc_slow | Delay |
+|---|---|---|---|---|---|---|
+| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 324 | 391 | 261 | 232 | 485 | 600 |
+| pd released after a long power-down, 0.5 V DC input, 40 kHz range | 91 | 110 | 74 | 66 | 124 | 160 |
+| range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 203 | 250 | 158 | 116 | 285 | 600 |
 
 ## 6. Use
 
@@ -189,19 +202,23 @@ following table.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the leaf netlists, runs every bench at tt and prints one table of the rows, keyed by row name (the main job) |
-| `make test` | Checks that the derivation's generated files are current and runs the derivation and measurement tests |
+| `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample, with the model, the ready logic and every planted fault (the main job) |
+| `make test` | Checks that the derivation's generated files are current and runs the tests of the derivation, the measurements, the model and the ready logic |
+| `make typical` | Builds the leaf netlists, runs every bench at tt and prints one table of the rows, keyed by row name |
 | `make crossings` | Runs the shortest benches at the crossings beyond the five corners and writes `build/crossings.md` |
 | `make layout` | Draws INT1 from `layout/aaf_int1.tcl` into `build/layout/aaf_int1.gds` |
-| `make signoff` | Runs `signoff run signoff/aaf.toml`, every row at every corner and mismatch sample |
+| `make model`, `make ctrl-bench` | Build the model's tone runner and the ready bench under Verilator |
+| `make ctrl-reset`, `make ctrl-flow` | Run the reset test of aaf_ctrl under Icarus and its stock OpenROAD flow into `build/ctrl_flow` |
 | `make plots` | Draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/aaf` and the INT1 layout |
 | `make spectrum` | Samples the model at 200 kS/s with an in-band tone and an aliasing tone in each range, prints the levels and draws `doc/model_spectrum.png` |
 | `bash .ci/run` | What CI runs on a clean clone |
 
 ## 7. Tools
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Python 3 with numpy, scipy, matplotlib and pytest,
-the SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Verilator 5,
+Icarus Verilog, OpenROAD with the stock flow in `FLOW_HOME`, Python 3 with
+numpy, scipy, matplotlib and pytest, the SKY130 kit under `PDK_ROOT`, and
+`signoff`, the sign-off command
 installed on the machine. `signoff` runs the benches at every corner and
 holds each figure to the specification's limits. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -221,4 +238,7 @@ The sources are arranged as in the following table.
 | `benches/` | ngspice benches, their measurement scripts, the crossing configuration and single-cell checks |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Tests of the derivation and the measurements, cases and planted faults |
-| `doc/` | Review record, crossing results, design notes, and `plots.py` with the plots that it draws |
+| `rtl/aaf_ctrl.sv` | Ready logic, synthesisable SystemVerilog |
+| `model/` | Real-number model, its tone and spectrum runners, and its parameters at tt and slow_cold written by the model bench |
+| `flow/aaf_ctrl/` | Stock OpenROAD flow settings and constraints of aaf_ctrl |
+| `doc/` | Datasheet, review record, crossing results, design notes, and `plots.py` with the plots that it draws |
