@@ -228,7 +228,7 @@ def _styles(corners):
             for index, corner in enumerate(corners)}
 
 
-def _save(figure, path):
+def save_png(figure, path):
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
@@ -270,7 +270,7 @@ def plot_response(spec, out, corners):
         for axes in (full, band):
             axes.grid(True, linewidth=0.3)
             axes.tick_params(labelsize=8)
-        written.append(_save(figure, out / f"response_{name}.png"))
+        written.append(save_png(figure, out / f"response_{name}.png"))
     return written
 
 
@@ -289,7 +289,7 @@ def plot_noise(spec, out):
     axes.set_title(f"Differential output noise at {TYPICAL}", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    return [_save(figure, out / "noise_density.png")]
+    return [save_png(figure, out / "noise_density.png")]
 
 
 def plot_offset(spec, out, specs):
@@ -312,7 +312,7 @@ def plot_offset(spec, out, specs):
     axes.set_title(f"Untrimmed offset, {len(offsets)} mismatch samples at {TYPICAL}", fontsize=10)
     axes.yaxis.get_major_locator().set_params(integer=True)
     axes.legend(fontsize=8, loc="upper right")
-    return [_save(figure, out / "offset_histogram.png")]
+    return [save_png(figure, out / "offset_histogram.png")]
 
 
 def plot_settling(spec, out, corners, delays):
@@ -360,7 +360,7 @@ def plot_settling(spec, out, corners, delays):
         panel.tick_params(labelsize=7)
     panels[0].set_ylabel("|Output error| (V)")
     figure.legend(*panels[0].get_legend_handles_labels(), loc="outside lower center", ncol=7, fontsize=7)
-    return [_save(figure, out / "ready_settling.png")]
+    return [save_png(figure, out / "ready_settling.png")]
 
 
 def plot_model(spec, out, corners):
@@ -383,7 +383,7 @@ def plot_model(spec, out, corners):
     panels[0].set_ylabel("Differential gain (dB)")
     panels[0].legend(fontsize=7, loc="lower left", title="solid: transistors, dashed: model",
                      title_fontsize=7)
-    return [_save(figure, out / "model_vs_transistors.png")]
+    return [save_png(figure, out / "model_vs_transistors.png")]
 
 
 def plot_layout_picture(gds, out):

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import io
 import math
 import subprocess
 import sys
@@ -13,15 +12,16 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
-from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from measure import MeasureError, print_figures  # noqa: E402
+from plots import save_png  # noqa: E402
 
 BINARY = ROOT / "build" / "model" / "aaf_spectrum"
 PARAMS = ROOT / "model" / "params" / "tt.txt"
@@ -55,8 +55,6 @@ RANGE_LABELS = {"10k": "10 kHz range", "40k": "40 kHz range"}
 
 # ---------------------------------------------------------------- picture
 FIGURE_SIZE = (6.0, 4.0)
-DPI = 100
-PALETTE_COLORS = 64
 PLOT_DB = (-360, 10)
 COLORS = {"tone": "#1f4e9c", "alias": "#d0582a"}
 
@@ -186,17 +184,6 @@ def write_dat(path, samples):
 # ----------------------------------------------------------------------------
 # Picture
 # ----------------------------------------------------------------------------
-
-
-def save_png(figure, path):
-    buffer = io.BytesIO()
-    figure.savefig(buffer, dpi=DPI, format="png")
-    plt.close(figure)
-
-    # The floor is dense noise, and a palette of 64 colours keeps it small
-    image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE_COLORS)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    image.save(path, optimize=True)
 
 
 def plot_spectra(records, path):
