@@ -107,7 +107,7 @@ values:
 	$(PYTHON) design/leapfrog.py --check
 
 # ---------------------------------------------------------------- tests
-test: values netlists model
+test: values netlists model build/model/aaf_spectrum
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- typical benches

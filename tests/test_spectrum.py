@@ -130,13 +130,15 @@ def test_missing_binary_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- built model
-# One short run, only when make spectrum has built the binary
+# One short run of the binary that make test builds
 
-built = pytest.mark.skipif(not spectrum.BINARY.is_file(), reason="aaf_spectrum is not built")
+@pytest.fixture(scope="module")
+def built():
+    if not spectrum.BINARY.is_file():
+        pytest.fail(f"{spectrum.BINARY} is not built (make build/model/aaf_spectrum)")
 
 
-@built
-def test_short_run_passes_a_band_tone(tmp_path):
+def test_short_run_passes_a_band_tone(tmp_path, built):
     points = 256
     input_bin, read_bin = spectrum.case_bins(1e3, None, points)
     samples = spectrum.run_case(spectrum.BINARY, PARAMS, tmp_path, "tone_40k", 1,
@@ -145,8 +147,7 @@ def test_short_run_passes_a_band_tone(tmp_path):
     assert spectrum.floor_db(samples, read_bin) < -200
 
 
-@built
-def test_run_without_arguments_fails(tmp_path):
+def test_run_without_arguments_fails(tmp_path, built):
     result = subprocess.run([str(spectrum.BINARY), f"+aaf_params={PARAMS}"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
