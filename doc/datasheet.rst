@@ -349,8 +349,9 @@ samples where a figure is marked so. The limits are the specification's.
 THD covers transistor distortion only, because the kit's res_high_po model
 has no voltage coefficient and its cap_mim_m3_1 model is linear. The power
 row is held at tt. For information, the power bench gives 585 uW at
-slow_cold and 768 uW at fast_hot. With vcm 50 mV away from vdd/2 at
-slow_cold, the 1 kHz gain error is at most 0.057 dB and the rejection at
+slow_cold and 768 uW at fast_hot (``signoff sim signoff/aaf.toml power`` at
+commit b2b19cb, the same circuits, INT1 extracted). With vcm 50 mV away
+from vdd/2 at slow_cold, the 1 kHz gain error is at most 0.057 dB and the rejection at
 least 42.3 dB. The 40 kHz ripple misses the stretch goal of 0.5 dB, and the
 untrimmed -3 dB frequency misses its stretch goal of 25% at the corners
 where passives and transistors meet their opposite ends.
@@ -460,7 +461,8 @@ while the output is more than 0.5 mV from a copy of the model that never
 leaves the present range, and it must rise within the count plus four
 clock periods. The setup slack is set by a 10 ns bound on the asynchronous
 inputs, and the slacks come from the flow's one extraction at nominal RC.
-The routed block holds 108 cells in 871 um2 of cell area.
+The routed block of the same run holds 108 cells in 871 um2 of cell
+area.
 
 6. Model
 ========
@@ -507,7 +509,8 @@ The bench compares the model with the whole transistor filter, simulated in
 its own deck at the same corner, at the transistors' measured edge (their
 -3 dB frequency divided by the nominal 1.1788) and at twice it. The
 agreement is listed in section 4, and the curves at the five corners come
-from ``signoff sim signoff/aaf.toml model`` at commit 0726e9d.
+from ``signoff sim signoff/aaf.toml model`` at commit 0726e9d. Its
+transistor curves are INT1's extraction with the rest as schematics.
 
 .. image:: model_vs_transistors.png
 
@@ -550,7 +553,9 @@ on the extraction.
 
 The extraction adds wiring between the output-side metal3 and the
 virtual-ground leads, so the drawn INT1's coupling ratio Cc13/C0 differs by
-3.8% to 4.9% between the ranges, against 0.02% for the schematic INT3. Every
+3.8% to 4.9% between the ranges, against 0.02% for the schematic INT3
+(model bench readings over the five corners, ``signoff sim
+signoff/aaf.toml model`` at commit 0726e9d, INT1 extracted). Every
 row is still met, and the leads are listed for rerouting in
 ``signoff/pending``.
 
@@ -562,7 +567,7 @@ row is still met, and the leads are listed for rerouting in
 The crossings beyond the five corners (fast at 1.62 V at both temperature
 ends, slow at 85 C with either passive corner, fast at 1.98 V and -20 C with
 slow passives) were run once by ``make crossings`` at commit 20c6754, with
-INT1 extracted. Every binding row held at every crossing. The 40 kHz ripple
+INT1 extracted and the rest as schematics. Every binding row held at every crossing. The 40 kHz ripple
 reached 0.549 to 0.645 dB against the 0.5 dB stretch goal, and the
 untrimmed -3 dB error reached +31.5% at slow_hot_rc_fast. The worst
 settling after pd release was 418 us (10 kHz range) and 117 us (40 kHz

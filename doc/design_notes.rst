@@ -10,8 +10,11 @@ Each entry gives a failure met while the filter was designed, its cause and
 its fix. Every figure comes from the schematic with estimated wire loads,
 from a ``signoff sim`` run of the named bench, unless another run is named.
 A figure said to be extracted comes from the int1_loop bench of
-``signoff/aaf_int1.toml`` on the extraction of the drawn INT1. Nothing here
-comes from the model.
+``signoff/aaf_int1.toml`` on the extraction of the drawn INT1. The model
+figures of section 6 come from the model bench, which compares the model
+with the transistor filter (INT1 extracted, the rest schematic), and the
+figures of section 7 come from the ready bench, which runs the RTL around
+the model.
 
 1. Circuit
 ==========
@@ -357,14 +360,24 @@ timed ``initial`` block read 0 after the loop had been left by ``break``,
 although every increment had been printed, so the runner reported an empty
 tone list (Verilator 5.046). The loops now end on their own condition.
 
+6.3 Spectrum tests skipped in CI
+--------------------------------
+
+The first CI run on a clean clone (commit b3bd88e) reported two tests
+skipped, because they ran the spectrum runner only where ``make spectrum``
+had already built it, and CI never does. A skipped check hides a missing
+part, so the tests now fail without the runner, and ``make test`` builds it
+first. The next CI run (commit 63813bb) ran all 322 tests.
+
 7. Ready logic
 ==============
 
 7.1 Checks at the instant of an edge
 ------------------------------------
 
-The first ready bench reported one failure in every range-up case, 76 mV
-at tt and 1 MHz, and ready falling on its own after an rng edge in the
+The first ready bench (``python3 benches/ctrl_bench.py``, on the model)
+reported one failure in every range-up case, 76 mV with the tt parameters
+at 1 MHz, and ready falling on its own after an rng edge in the
 glitch case. Both came from sampling in the same time step as the edge:
 the watch compared the output with the new range's reference before the
 clear had reached ready, and the wait for ready saw the old high value and

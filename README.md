@@ -167,8 +167,9 @@ fails logic_bench.
 
 The power rows are held at tt. For information, the power bench gives
 585 uW at slow_cold and slow_cold_rc_fast and 768 uW at fast_hot and
-fast_hot_rc_slow (`signoff sim signoff/aaf.toml power --corner C`, same
-netlists).
+fast_hot_rc_slow (`signoff sim signoff/aaf.toml power --corner C` at
+commit b2b19cb, INT1 extracted and the rest schematic, on circuits that
+have not changed since).
 
 THD covers transistor distortion only. The kit's res_high_po model has its
 voltage coefficient left out and its cap_mim_m3_1 model is linear, so
