@@ -2,6 +2,7 @@
 # test_latch.py        Recovery figures of the all-low state bench
 # ----------------------------------------------------------------------------
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import latch  # noqa: E402
@@ -16,27 +18,54 @@ from conftest import run_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VCM = 0.9
+VDD = 1.8
 TIME = np.linspace(0.0, 100e-6, 2001)
+OUTPUTS = ["v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)", "v(outp)", "v(outn)"]
+
+# ---------------------------------------------------------------- set levels
+DRIVE_NODES = {
+    "v(xdut.xint1.xota_drivep)": 1.04,
+    "v(xdut.xint1.xota_zerop)":  1.04,
+    "v(xdut.xint2.xota.drivep)": VDD,
+    "v(xdut.xint2.xota.zerop)":  VDD,
+}
+LEVELS = {**{node: 0.0 for node in OUTPUTS}, **DRIVE_NODES}
 
 
-def write_range(path, constants, start=-VCM):
-    """vcm and six outputs; integrator k's common mode decays from start with constants[k]."""
-    columns = [np.full_like(TIME, VCM)]
-    for constant in constants:
+def write_levels(folder, levels=LEVELS):
+    (folder / latch.LEVELS_FILE).write_text("".join(f"{node} {level:g}\n" for node, level in levels.items()))
+
+
+def write_range(path, constants, start=-VCM, drive_start=None):
+    """vcm, six outputs and the drive nodes; integrator k's common mode decays from start with constants[k]."""
+    columns = {"v(vcm)": np.full_like(TIME, VCM)}
+    for index, constant in enumerate(constants):
         common = VCM + start * np.exp(-TIME / constant)
-        columns += [common + 0.01, common - 0.01]
-    names = ["time", "v(vcm)"] + [f"v(o{n})" for n in range(6)]
+        columns[OUTPUTS[2 * index]] = common + 0.01
+        columns[OUTPUTS[2 * index + 1]] = common - 0.01
+    for node, level in (drive_start or DRIVE_NODES).items():
+        columns[node] = level - 0.3 * (1 - np.exp(-TIME / 1e-6))
+
+    names = ["time", *columns]
     lines = [" ".join(names)]
     for row, time in enumerate(TIME):
-        lines.append(" ".join(f"{value:.10e}" for value in [time] + [column[row] for column in columns]))
+        lines.append(" ".join(f"{value:.10e}" for value in [time] + [column[row] for column in columns.values()]))
     path.write_text("\n".join(lines) + "\n")
 
 
-def expected_us(constant):
-    return 1e6 * constant * np.log(VCM / latch.CM_TOLERANCE)
+def expected_us(constant, start=VCM):
+    return 1e6 * constant * np.log(start / latch.CM_TOLERANCE)
+
+
+def output_levels(start):
+    levels = dict(LEVELS)
+    for index, node in enumerate(OUTPUTS):
+        levels[node] = VCM + start + (0.01 if index % 2 == 0 else -0.01)
+    return levels
 
 
 def test_known_settling(tmp_path):
+    write_levels(tmp_path, output_levels(-VCM))
     write_range(tmp_path / "latch_rng0.dat", (2e-6, 4e-6, 1e-6))
     write_range(tmp_path / "latch_rng1.dat", (1e-6, 1e-6, 1e-6))
     report = latch.latch_report(tmp_path)
@@ -44,9 +73,11 @@ def test_known_settling(tmp_path):
     assert report["latch_settle_40k_us"] == pytest.approx(expected_us(1e-6), rel=0.01)
     assert report["latch_start_10k_mv"] == pytest.approx(900.0, rel=1e-6)
     assert report["latch_settle_us"] == pytest.approx(expected_us(4e-6), rel=0.01)
+    assert report["latch_ic_error_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_worst_range_in_both_orders(tmp_path):
+    write_levels(tmp_path, output_levels(-VCM))
     write_range(tmp_path / "latch_rng0.dat", (1e-6, 1e-6, 1e-6))
     write_range(tmp_path / "latch_rng1.dat", (1e-6, 1e-6, 5e-6))
     slow_40k = latch.latch_report(tmp_path)["latch_settle_us"]
@@ -58,12 +89,60 @@ def test_worst_range_in_both_orders(tmp_path):
 
 
 def test_stuck_state_reads_the_whole_record(tmp_path):
+    write_levels(tmp_path, output_levels(-VCM))
     write_range(tmp_path / "latch_rng0.dat", (1e-6, 1.0, 1e-6))
     write_range(tmp_path / "latch_rng1.dat", (1e-6, 1e-6, 1e-6))
     assert latch.latch_report(tmp_path)["latch_settle_us"] == pytest.approx(100.0, rel=1e-9)
 
 
+# ---------------------------------------------------------------- initial conditions
+def test_start_error_is_the_worst_node_in_both_orders(tmp_path):
+    write_levels(tmp_path, output_levels(-VCM))
+    near = {**DRIVE_NODES, "v(xdut.xint1.xota_drivep)": 1.04 + 0.003}
+    far = {**DRIVE_NODES, "v(xdut.xint2.xota.zerop)": VDD - 0.004}
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3, drive_start=near)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3, drive_start=far)
+    first = latch.latch_report(tmp_path)["latch_ic_error_mv"]
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3, drive_start=far)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3, drive_start=near)
+    second = latch.latch_report(tmp_path)["latch_ic_error_mv"]
+    assert first == pytest.approx(4.0, rel=1e-3)
+    assert second == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("node, start", [
+    ("v(xdut.xint1.xota_drivep)", 0.0),
+    ("v(xdut.xint1.xota_zerop)", 1.04 - 0.02),
+    ("v(xdut.xint2.xota.drivep)", VDD / 2),
+])
+def test_a_level_not_taken_fails(tmp_path, node, start):
+    write_levels(tmp_path, output_levels(-VCM))
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3, drive_start={**DRIVE_NODES, node: start})
+    with pytest.raises(MeasureError, match="initial condition was not taken"):
+        latch.latch_report(tmp_path)
+
+
+def test_outputs_off_their_level_fail(tmp_path):
+    # The outputs of the written records start at vcm - 0.9 V, 10 mV either side.
+    write_levels(tmp_path, output_levels(-0.8))
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3)
+    with pytest.raises(MeasureError, match="v\\(xdut.y1p\\)"):
+        latch.latch_report(tmp_path)
+
+
+def test_set_node_missing_from_the_record_fails(tmp_path):
+    write_levels(tmp_path, {**output_levels(-VCM), "v(xdut.xint3.xota.drivep)": VDD})
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3)
+    with pytest.raises(MeasureError, match="xint3"):
+        latch.latch_report(tmp_path)
+
+
+# ---------------------------------------------------------------- broken inputs
 def test_missing_and_garbled_records_fail(tmp_path):
+    write_levels(tmp_path, output_levels(-VCM))
     write_range(tmp_path / "latch_rng0.dat", (1e-6, 1e-6, 1e-6))
     with pytest.raises(MeasureError):
         latch.latch_report(tmp_path)
@@ -73,3 +152,28 @@ def test_missing_and_garbled_records_fail(tmp_path):
     result = run_post("latch.py", tmp_path)
     assert result.returncode != 0
     assert "latch.py" in result.stderr
+
+
+def test_missing_level_list_fails(tmp_path):
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3)
+    with pytest.raises(MeasureError, match="missing list"):
+        latch.latch_report(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["latch_levels_garbled.txt", "latch_levels_empty.txt", "latch_levels_repeated.txt"])
+def test_garbled_level_lists_fail(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / latch.LEVELS_FILE)
+    write_range(tmp_path / "latch_rng0.dat", (1e-6,) * 3)
+    write_range(tmp_path / "latch_rng1.dat", (1e-6,) * 3)
+    with pytest.raises(MeasureError):
+        latch.latch_report(tmp_path)
+    assert run_post("latch.py", tmp_path).returncode != 0
+
+
+def test_level_list_as_ngspice_writes_it():
+    levels = latch.read_levels(CASES / "latch_levels_slow_cold.txt")
+    assert len(levels) == 18
+    assert levels["v(outp)"] == 0.0
+    assert levels["v(xdut.xint1.xota_zeron)"] == pytest.approx(0.86)
+    assert levels["v(xdut.xint3.xota.drivep)"] == pytest.approx(1.62)
