@@ -41,9 +41,19 @@ RELEASE_CASES = (
     ("10k",  "pd_release_10k"),
     ("40k",  "pd_release_40k"),
 )
-RANGE_FILE = "startup_range.dat"
-RANGE_REFERENCE_FILE = "startup_range_reference.dat"
-RANGE_CHANGE = 1e-3
+
+# Figure, record, reference record, time of the rng edge, and the range after
+# it (1 for 40 kHz). The reference must hold that range over the whole record.
+RANGE_CASES = (
+    ("range",      "startup_range.dat",     "startup_range_reference.dat",  1.25e-3, 0),
+    ("range_40k",  "startup_range_up.dat",  "startup_range.dat",            500e-6,  1),
+)
+RANGE_FILE, RANGE_REFERENCE_FILE, RANGE_CHANGE = RANGE_CASES[0][1:4]
+RANGE_NODES = ("vout", "v(rng)", "v(vdd)")
+RNG_EDGE = 1e-6
+RNG_LOW = 0.1
+RNG_HIGH = 0.9
+RANGE_LABELS = ("10 kHz", "40 kHz")
 
 
 # ----------------------------------------------------------------------------
@@ -147,19 +157,42 @@ def startup_report(folder):
         report[f"settle_pd_{range_name}_us"] = 1e6 * settle_time(time, output - output[-1],
                                                                  DM_TOLERANCE, start)
 
-    # Differential output after a range change, against the settled reference
-    time, (output,) = _single(folder / RANGE_FILE)
-    reference_time, (reference,) = _single(folder / RANGE_REFERENCE_FILE)
-    if reference_time[-1] < time[-1] * (1 - 1e-9) or reference_time[0] > time[0]:
-        raise MeasureError("the reference run does not span the range-change run")
-    error = output - np.interp(time, reference_time, reference)
-    report["settle_range_us"] = 1e6 * settle_time(time, error, DM_TOLERANCE, RANGE_CHANGE)
+    # Differential output after a range change, against a run held in the new range
+    for name, file, reference_file, change, after in RANGE_CASES:
+        time, output, rng = range_record(folder / file)
+        reference_time, reference, reference_rng = range_record(folder / reference_file)
+        if reference_time[-1] < time[-1] * (1 - 1e-9) or reference_time[0] > time[0]:
+            raise MeasureError(f"{reference_file} does not span {file}")
+        check_range(reference_file, reference_time, reference_rng, after, end=time[-1])
+        check_range(file, time, rng, 1 - after, end=change)
+        check_range(file, time, rng, after, start=change + RNG_EDGE)
+        error = output - np.interp(time, reference_time, reference)
+        report[f"settle_{name}_us"] = 1e6 * settle_time(time, error, DM_TOLERANCE, change)
     return report
 
 
-def _single(path):
-    time, columns = read_named(path, "time", ("vout",))
-    return time, (columns["vout"],)
+def range_record(path):
+    """Time, differential output and rng as a fraction of vdd."""
+    time, columns = read_named(path, "time", RANGE_NODES)
+    supply = columns["v(vdd)"]
+    if np.any(supply <= 0.0):
+        raise MeasureError(f"{path.name}: vdd is not up")
+    return time, columns["vout"], columns["v(rng)"] / supply
+
+
+def check_range(file, time, rng, level, start=None, end=None):
+    """rng must hold one range over [start, end) of a record."""
+    span = np.ones(len(time), dtype=bool)
+    if start is not None:
+        span &= time >= start
+    if end is not None:
+        span &= time < end
+    if not np.any(span):
+        raise MeasureError(f"{file}: no samples between the range edges")
+    held = rng[span] > RNG_HIGH if level else rng[span] < RNG_LOW
+    if not np.all(held):
+        where = time[span][np.argmin(held)]
+        raise MeasureError(f"{file}: rng leaves the {RANGE_LABELS[level]} range at {1e6 * where:.1f} us")
 
 
 def main():

@@ -60,8 +60,10 @@ echo "ibias_pd_v = $&ibias_pd_v"
 wrdata startup_pd_pulse.dat v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn)
 
 * ---------------------------------------------------------------- release after a long power-down
-* The operating point with pd high is the fully discharged state. A 0.5 V
-* differential input is held throughout and pd falls at 20 us.
+* The operating point with pd high is not a discharged state. The resistor
+* network still carries the applied input, so each integrator holds its DC
+* point (y1 -74 mV, y2 -85 mV and the output +29 mV with 0.5 V in at tt).
+* A 0.5 V differential input is held throughout and pd falls at 20 us.
 foreach rv 0 1
   alterparam rngv = $rv
   alterparam vdiff = 0.5
@@ -74,24 +76,41 @@ foreach rv 0 1
 end
 
 * ---------------------------------------------------------------- range change under a tone
-* 1 kHz at 1 Vpp differential. rng falls at 1 ms, and the reference run
-* stays in the 10 kHz range throughout.
+* 1 kHz at 1 Vpp differential. rng falls at 1.25 ms, on a peak of the tone,
+* because that phase settles slowest after a change to the 10 kHz range
+* (309 us against 199 us at a zero crossing, derivation at nominal RC). The
+* reference run stays in the 10 kHz range throughout.
 alterparam vdiff = 0
 alterparam pdv = 0
 alterparam pdstep = 0
 alterparam atone = 0.25
 alterparam rngv = 0
 reset
-tran 0.5u 1.6m
+tran 0.5u 1.85m
 let vout = v(outp) - v(outn)
-wrdata startup_range_reference.dat vout
+wrdata startup_range_reference.dat vout v(rng) v(vdd)
 alterparam rngv = 1
 alterparam rngstep = -1
-alterparam trng = 1m
+alterparam trng = 1.25m
 reset
-tran 0.5u 1.6m
+tran 0.5u 1.85m
 let vout = v(outp) - v(outn)
-wrdata startup_range.dat vout
+wrdata startup_range.dat vout v(rng) v(vdd)
+
+* ---------------------------------------------------------------- range change up under a tone
+* rng rises at 500 us, on a zero crossing of the tone, which is the slowest
+* phase in this direction. By then the start of the tone in the 10 kHz
+* range has died away to about 0.05 mV at the slowest RC, and the 40 kHz
+* settling ends well within the 200 us left. The range-down run above is
+* still in the 40 kHz range over these 700 us and serves as the reference,
+* which the post script checks on its rng.
+alterparam rngv = 0
+alterparam rngstep = 1
+alterparam trng = 500u
+reset
+tran 0.5u 700u
+let vout = v(outp) - v(outn)
+wrdata startup_range_up.dat vout v(rng) v(vdd)
 .endc
 
 .end

@@ -18,6 +18,7 @@ from measure import MeasureError  # noqa: E402
 
 
 VCM = 0.9
+SUPPLY = 1.8
 QUIET = (2e-6, 0.0)
 
 
@@ -55,8 +56,37 @@ def write_case(folder, case, time, common, differential=((2e-6, 0.0),) * 3, fina
     write_record(folder / file, time, columns, names)
 
 
+def rng_level(time, change, start_level, end_level):
+    return np.where(time < change + 20e-9, start_level, end_level) * SUPPLY
+
+
+def write_range(folder, file, time, output, rng):
+    write_record(folder / file, time, [output, rng, np.full_like(time, SUPPLY)], list(settle.RANGE_NODES))
+
+
+def write_ranges(folder, range_constant, up_constant, down_amplitude=0.2, up_amplitude=0.1):
+    """The range-down run, its reference and the range-up run under one tone.
+
+    The range-down run is in the 40 kHz range until its change, and up to
+    then its output is the 40 kHz response, which is the range-up reference."""
+    (_, down_file, down_reference, down_change, _), (_, up_file, _, up_change, _) = settle.RANGE_CASES
+    time = np.linspace(0, 1.85e-3, 3701)
+    tone_10k = 0.3 * np.sin(2 * np.pi * 1e3 * time)
+    tone_40k = 0.31 * np.sin(2 * np.pi * 1e3 * time + 0.1)
+    write_range(folder, down_reference, time, tone_10k, rng_level(time, 0, 0, 0))
+    down = np.where(time < down_change, tone_40k,
+                    tone_10k + decay(time, down_change, down_amplitude, range_constant))
+    write_range(folder, down_file, time, down, rng_level(time, down_change, 1, 0))
+
+    up_time = np.linspace(0, 700e-6, 3501)
+    up_40k = 0.31 * np.sin(2 * np.pi * 1e3 * up_time + 0.1)
+    up_10k = 0.3 * np.sin(2 * np.pi * 1e3 * up_time)
+    up = np.where(up_time < up_change, up_10k, up_40k + decay(up_time, up_change, up_amplitude, up_constant))
+    write_range(folder, up_file, up_time, up, rng_level(up_time, up_change, 0, 1))
+
+
 def write_bench(folder, cm_constants, release_constants, range_constant, slow_integrator=1,
-                dm_cases=None):
+                dm_cases=None, up_constant=8e-6):
     """Every record of the start-up bench, each an exponential with a known settling time.
 
     cm_constants gives each case's common-mode decay, placed on slow_integrator,
@@ -73,11 +103,7 @@ def write_bench(folder, cm_constants, release_constants, range_constant, slow_in
             differential[integrator] = (dm_constant, 0.2)
         write_case(folder, case, time, common, differential, release=releases.get(case[0]))
 
-    range_time = np.linspace(0, 1.6e-3, 3201)
-    tone = 0.3 * np.sin(2 * np.pi * 1e3 * range_time)
-    write_record(folder / settle.RANGE_REFERENCE_FILE, range_time, [tone], ["vout"])
-    write_record(folder / settle.RANGE_FILE, range_time,
-                 [tone + np.where(range_time < 1e-3, 0, decay(range_time, 1e-3, 0.2, range_constant))], ["vout"])
+    write_ranges(folder, range_constant, up_constant)
 
 
 def quiet_bench(folder, **options):
@@ -186,6 +212,84 @@ def test_range_change_against_reference(tmp_path):
     assert report["settle_range_us"] == pytest.approx(expected, rel=5e-3)
 
 
+def test_range_up_against_the_40k_run(tmp_path):
+    quiet_bench(tmp_path)
+    report = settle.startup_report(tmp_path)
+    expected = 8e-6 * math.log(0.1 / settle.DM_TOLERANCE) * 1e6
+    assert report["settle_range_40k_us"] == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("constants", [(30e-6, 8e-6), (8e-6, 30e-6)])
+def test_range_figures_follow_their_edge(tmp_path, constants):
+    quiet_bench(tmp_path)
+    write_ranges(tmp_path, *constants)
+    report = settle.startup_report(tmp_path)
+    assert report["settle_range_us"] == pytest.approx(
+        constants[0] * math.log(0.2 / settle.DM_TOLERANCE) * 1e6, rel=5e-3)
+    assert report["settle_range_40k_us"] == pytest.approx(
+        constants[1] * math.log(0.1 / settle.DM_TOLERANCE) * 1e6, rel=5e-3)
+
+
+def test_range_up_measured_from_its_edge(tmp_path):
+    quiet_bench(tmp_path)
+    write_ranges(tmp_path, 30e-6, 8e-6, up_amplitude=-0.1)
+    report = settle.startup_report(tmp_path)
+    assert report["settle_range_40k_us"] == pytest.approx(8e-6 * math.log(200) * 1e6, rel=5e-3)
+
+
+def test_unsettled_range_up_gives_its_whole_span(tmp_path):
+    quiet_bench(tmp_path)
+    write_ranges(tmp_path, 30e-6, 1.0)
+    report = settle.startup_report(tmp_path)
+    assert report["settle_range_40k_us"] == pytest.approx(200.0)
+
+
+# ---------------------------------------------------------------- range edges
+
+
+def rewrite_rng(path, level):
+    time, columns = settle.read_named(path, "time", settle.RANGE_NODES)
+    write_range(path.parent, path.name, time, columns["vout"], level(time))
+
+
+@pytest.mark.parametrize("edge", [450e-6, 560e-6])
+def test_range_up_at_another_time_fails(tmp_path, edge):
+    quiet_bench(tmp_path)
+    rewrite_rng(tmp_path / "startup_range_up.dat", lambda time: rng_level(time, edge, 0, 1))
+    with pytest.raises(MeasureError, match="startup_range_up.dat: rng leaves"):
+        settle.startup_report(tmp_path)
+
+
+def test_range_falling_instead_of_rising_fails(tmp_path):
+    quiet_bench(tmp_path)
+    rewrite_rng(tmp_path / "startup_range_up.dat", lambda time: rng_level(time, 500e-6, 1, 0))
+    with pytest.raises(MeasureError, match="leaves the 10 kHz range"):
+        settle.startup_report(tmp_path)
+
+
+def test_reference_leaving_its_range_fails(tmp_path):
+    quiet_bench(tmp_path)
+    rewrite_rng(tmp_path / "startup_range.dat", lambda time: rng_level(time, 600e-6, 1, 0))
+    with pytest.raises(MeasureError, match="startup_range.dat: rng leaves the 40 kHz range at 600"):
+        settle.startup_report(tmp_path)
+
+
+def test_late_reference_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "startup_range.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[21:]) + "\n")
+    with pytest.raises(MeasureError, match="does not span startup_range_up.dat"):
+        settle.startup_report(tmp_path)
+
+
+def test_every_range_record_is_written_by_the_deck():
+    deck = (ROOT / "benches/startup.sp").read_text()
+    for _, file, reference, _, _ in settle.RANGE_CASES:
+        assert f"wrdata {file} vout v(rng) v(vdd)" in deck
+        assert f"wrdata {reference} vout v(rng) v(vdd)" in deck
+
+
 # ---------------------------------------------------------------- runs from zero
 
 
@@ -237,6 +341,32 @@ def test_garbled_record_fails(tmp_path, case):
     path = tmp_path / settle.CASES[case][1]
     lines = path.read_text().splitlines()
     lines[3] = "nan " + lines[3].split(" ", 1)[1]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        settle.startup_report(tmp_path)
+
+
+def test_missing_range_up_record_fails(tmp_path):
+    quiet_bench(tmp_path)
+    (tmp_path / "startup_range_up.dat").unlink()
+    with pytest.raises(MeasureError, match="startup_range_up.dat"):
+        settle.startup_report(tmp_path)
+
+
+@pytest.mark.parametrize("node", ["vout", "v(rng)", "v(vdd)"])
+def test_range_up_record_without_a_node_fails(tmp_path, node):
+    quiet_bench(tmp_path)
+    path = tmp_path / "startup_range_up.dat"
+    path.write_text(path.read_text().replace(node, "v(other)", 1))
+    with pytest.raises(MeasureError, match="no single column"):
+        settle.startup_report(tmp_path)
+
+
+def test_garbled_range_up_record_fails(tmp_path):
+    quiet_bench(tmp_path)
+    path = tmp_path / "startup_range_up.dat"
+    lines = path.read_text().splitlines()
+    lines[2700] = lines[2700].split(" ", 1)[0] + " 0.1.2 1.8 1.8"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         settle.startup_report(tmp_path)
