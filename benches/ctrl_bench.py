@@ -13,9 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build/ctrl/ctrl_bench"
 TIMEOUT_S = 900
 
-# Model time constants and clocks: the highest clk and a tenth of it
-PARAMS = ("tt", "slow_cold")
+# Committed model parameters of every corner, and the highest clk and a
+# tenth of it. The noise is turned off, because the bench compares the
+# filter with copies of itself that hold one range.
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_cold_rc_fast", "fast_hot_rc_slow")
 CLOCKS_MHZ = (1.0, 0.1)
+PARAMS_DIR = ROOT / "model/params"
 
 FIGURE = re.compile(r"^(checks|failures) = (\d+)$")
 FAIL = re.compile(r"^FAIL ")
@@ -49,21 +52,21 @@ def bench_figures(text):
     return figures
 
 
-def run(folder, params, clock_mhz):
+def run(folder, corner, clock_mhz):
     if not BINARY.is_file():
         raise BenchError(f"{BINARY}: not built (make ctrl-bench)")
-    path = ROOT / "model/params" / f"{params}.txt"
+    path = PARAMS_DIR / f"{corner}.txt"
     if not path.is_file():
         raise BenchError(f"{path}: no model parameters")
+    command = [str(BINARY), f"+aaf_params={path}", f"+clk_mhz={clock_mhz:g}", "+aaf_noise=0"]
     try:
-        result = subprocess.run([str(BINARY), f"+aaf_params={path}", f"+clk_mhz={clock_mhz:g}"],
-                                cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{params} at {clock_mhz:g} MHz: no result in {TIMEOUT_S} s") from None
-    log = folder / f"ctrl_bench_{params}_{clock_mhz:g}mhz.log"
+        raise BenchError(f"{corner} at {clock_mhz:g} MHz: no result in {TIMEOUT_S} s") from None
+    log = folder / f"ctrl_bench_{corner}_{clock_mhz:g}mhz.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"{params} at {clock_mhz:g} MHz: exited with {result.returncode}, see {log.name}")
+        raise BenchError(f"{corner} at {clock_mhz:g} MHz: exited with {result.returncode}, see {log.name}")
     try:
         return bench_figures(result.stdout)
     except BenchError as error:
@@ -75,9 +78,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     totals = {"checks": 0, "failures": 0}
     try:
-        for params in PARAMS:
+        for corner in CORNERS:
             for clock_mhz in CLOCKS_MHZ:
-                figures = run(folder, params, clock_mhz)
+                figures = run(folder, corner, clock_mhz)
                 for name in totals:
                     totals[name] += figures[name]
     except BenchError as error:

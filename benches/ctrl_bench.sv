@@ -17,6 +17,7 @@ module ctrl_bench;
     localparam real WATCH_NS   = 100.0;
     localparam real WARMUP_NS  = 3.0e6;
     localparam real HOLD_NS    = 100.0e3;
+    localparam real MARGIN     = 1.2;
 
     // Stated delay: the count and up to three clocks of synchronisers
     localparam int  COUNT_10K  = 600;
@@ -84,6 +85,8 @@ module ctrl_bench;
     int    failures;
     int    violations;
     real   worst_error;
+    real   event_ns;
+    real   unsettled_ns;
     string case_name;
 
     task automatic check(input bit pass, input string what);
@@ -105,11 +108,17 @@ module ctrl_bench;
         end
     end
 
-    task automatic watch();
+    function automatic real output_error();
         real error;
         error = (rng === 1'b1) ? vout - settled_40k : vout - settled_10k;
-        if (error < 0.0)
-            error = -error;
+        return (error < 0.0) ? -error : error;
+    endfunction
+
+    task automatic watch();
+        real error;
+        error = output_error();
+        if (error > TOLERANCE)
+            unsettled_ns = $realtime;
         if (ready === 1'b1 && error > TOLERANCE) begin
             violations = violations + 1;
             if (error > worst_error)
@@ -118,6 +127,28 @@ module ctrl_bench;
         if (ready !== 1'b0 && ready !== 1'b1)
             violations = violations + 1;
     endtask
+
+    // ---------------------------------------------------------------- settling margin
+    // Every event that restarts the count also disturbs the output, except
+    // a reset release, after which the output is often settled already.
+    always @(rng or negedge pd or posedge rst_n)
+        event_ns <= $realtime;
+
+    // When ready rises, the output must be settled and must have been
+    // settled since the delay divided by MARGIN.
+    always @(posedge ready) begin
+        real error;
+        real settling;
+        real delay;
+        error    = output_error();
+        settling = (unsettled_ns > event_ns) ? unsettled_ns - event_ns : 0.0;
+        delay    = $realtime - event_ns;
+        $display("ready %s: settled after %0.1f us of %0.1f us", case_name, settling / 1e3, delay / 1e3);
+        check(error <= TOLERANCE, $sformatf("output %0.3f mV from settled when ready rose", 1e3 * error));
+        check(MARGIN * settling <= delay,
+              $sformatf("settled after %0.1f us, less than 20%% inside the %0.1f us delay",
+                        settling / 1e3, delay / 1e3));
+    end
 
     task automatic begin_case(input string name);
         case_name   = name;
@@ -258,8 +289,10 @@ module ctrl_bench;
     initial begin
         real clock_mhz;
 
-        checks   = 0;
-        failures = 0;
+        checks       = 0;
+        failures     = 0;
+        event_ns     = 0.0;
+        unsettled_ns = 0.0;
         if (!$value$plusargs("clk_mhz=%f", clock_mhz) || clock_mhz <= 0.0)
             $fatal(1, "ctrl_bench: +clk_mhz=FREQUENCY is needed");
         clk_ns = 1e3 / clock_mhz;
