@@ -320,11 +320,11 @@ def plot_settling(spec, out, corners, delays):
     _, positive, negative = settle.OUTPUTS[-1]
     files = [spec / "startup" / corner / file for corner in corners
              for file in [cases[case][1] for _, case in settle.RELEASE_CASES]
-             + [settle.RANGE_FILE, settle.RANGE_REFERENCE_FILE]]
+             + [file for _, record, reference, _, _ in settle.RANGE_CASES for file in (record, reference)]]
     require(*files)
     styles = _styles(corners)
 
-    figure, panels = plt.subplots(1, 3, figsize=WIDE_SIZE, sharey=True, constrained_layout=True)
+    figure, panels = plt.subplots(1, 4, figsize=WIDE_SIZE, sharey=True, constrained_layout=True)
     spans = []
     for panel, (name, case) in zip(panels, settle.RELEASE_CASES):
         file, start = cases[case][1], cases[case][2]
@@ -333,19 +333,20 @@ def plot_settling(spec, out, corners, delays):
             after, error = error_against_final(time, nodes[positive] - nodes[negative], start)
             panel.semilogy(1e6 * after, np.maximum(error, ERROR_FLOOR), label=corner, **styles[corner])
         spans.append((panel, delays[name], after[-1]))
-        panel.set_title(f"pd released, {RANGE_LABELS[name]}", fontsize=9)
+        panel.set_title(f"pd released, {RANGE_LABELS[name].removesuffix(' range')}", fontsize=8)
 
-    # rng falls at the change, so the count of the 10 kHz range applies
-    change = panels[2]
-    for corner in corners:
-        time, columns = read_record(spec / "startup" / corner / settle.RANGE_FILE, "time", ("vout",))
-        reference_time, reference = read_record(spec / "startup" / corner / settle.RANGE_REFERENCE_FILE,
-                                                "time", ("vout",))
-        after, error = error_against_reference(time, columns["vout"], reference_time, reference["vout"],
-                                               settle.RANGE_CHANGE)
-        change.semilogy(1e6 * after, np.maximum(error, ERROR_FLOOR), **styles[corner])
-    spans.append((change, delays["10k"], after[-1]))
-    change.set_title("Range changed to 10 kHz", fontsize=9)
+    # Each range change is timed by the count of the range it enters
+    for change, (_, file, reference_file, start, level) in zip(panels[2:], settle.RANGE_CASES):
+        name = RANGE_NAMES[level]
+        for corner in corners:
+            time, columns = read_record(spec / "startup" / corner / file, "time", ("vout",))
+            reference_time, reference = read_record(spec / "startup" / corner / reference_file,
+                                                    "time", ("vout",))
+            after, error = error_against_reference(time, columns["vout"], reference_time, reference["vout"],
+                                                   start)
+            change.semilogy(1e6 * after, np.maximum(error, ERROR_FLOOR), **styles[corner])
+        spans.append((change, delays[name], after[-1]))
+        change.set_title(f"rng changed to {RANGE_LABELS[name].removesuffix(' range')}", fontsize=8)
 
     # Each panel runs to twice its ready delay or to the end of the record,
     # and always a little past the delay so that its line stays in view.
