@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, RANGE_NAMES, ac_figures, load_design, print_figures  # noqa: E402
+from settle import settle_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TONE_BINARY = ROOT / "build/model/aaf_tone"
@@ -24,6 +25,16 @@ MODEL_TIMEOUT_S = 600
 SOURCE_OHM = 5000.0
 OUTPUT_LIMIT = 20e-3
 SWEEP_TONES = 41
+HOLD_OHM = 2e6
+
+# Power-down release, as in the startup bench
+RELEASE_INPUT = 0.5
+RELEASE_AT = 20e-6
+RELEASE_SPAN = 700e-6
+RELEASE_STEP = 0.2e-6
+SETTLE_TOLERANCE = 0.5e-3
+
+PARAMS_DIR = ROOT / "model/params"
 
 # Chains by parameter name, and the banks of every integrator
 CHAINS = {
@@ -210,8 +221,9 @@ def passive_params(figures):
 # inputs meet on a node of their own, so an ammeter on each side gives the
 # current into the cell's virtual-ground port and another the current into
 # the op-amp. A first run drives the main path and a second the coupling
-# port. INT2 has no loop of its own at DC, so 1 GOhm across its bank holds
-# its operating point.
+# port. INT2 has no loop of its own at DC, so a noiseless 2 MOhm across its
+# bank holds its operating point. A larger one lets a mismatch sample's
+# offset drive it into its rail.
 
 INTEGRATORS = {
     1: {"cell": "aaf_int1", "coupled": "13", "drive": "aaf_rin", "source_ohm": SOURCE_OHM,
@@ -241,8 +253,8 @@ def integrator_lines(k, spec):
                   f"vcp{k}n {c}n 0 dc {{vcm_level}} ac {{acc/2}} 180"]
 
     # Main path from a differential source
-    lines += [f"vs{k}p {s}p 0 dc {{vcm_level}} ac {{acm/2}}",
-              f"vs{k}n {s}n 0 dc {{vcm_level}} ac {{acm/2}} 180"]
+    lines += [f"vs{k}p {s}p 0 dc {{vcm_level + vdm*vdd/2}} ac {{acm/2}}",
+              f"vs{k}n {s}n 0 dc {{vcm_level - vdm*vdd/2}} ac {{acm/2}} 180"]
     if spec["source_ohm"] > 0.0:
         lines += [f"rs{k}p {s}p {s}xp {spec['source_ohm']:g}", f"rs{k}n {s}n {s}xn {spec['source_ohm']:g}"]
         src_p, src_n = f"{s}xp", f"{s}xn"
@@ -254,7 +266,7 @@ def integrator_lines(k, spec):
     for index, (cell, far) in enumerate(spec["inputs"]):
         name = f"xi{k}_{index}"
         if cell == "feedback":
-            lines += [f"rf{k}p {y}p {n}m 1g", f"rf{k}n {y}n {n}p 1g"]
+            lines += [f"rf{k}p {y}p {n}m {HOLD_OHM:g} noisy=0", f"rf{k}n {y}n {n}p {HOLD_OHM:g} noisy=0"]
         elif far == "self":
             lines += [f"{name}p {y}p {n}m 0 {cell}", f"{name}n {y}n {n}p 0 {cell}"]
         else:
@@ -285,6 +297,7 @@ def integrators_body():
         ".param rngv = 0",
         ".param acm = 1",
         ".param acc = 0",
+        ".param vdm = 0",
         "vsup  vdd 0 {vdd}",
         "vcmx  vcm 0 {vcm_level}",
         "iib   vdd ibias 2u",
@@ -320,6 +333,22 @@ def integrators_body():
                     lines += echo_complex(f"c{tag}", f"v(c{k}p) - v(c{k}n)" if INTEGRATORS[k]["coupled"] else "0")
                     lines += echo_complex(f"amp{tag}", f"i(vam{k}p) - i(vam{k}n)")
                     lines += echo_complex(f"cell{tag}", f"i(vch{k}p) - i(vch{k}n) - i(vam{k}p) + i(vam{k}n)")
+
+        # Noise at the edge, referred to each block's main input. A single
+        # point makes no totals plot, so the density is in the current one.
+        for k in INTEGRATORS:
+            name = f"noise_{k}_{range_name}"
+            lines += [f"noise v(o{k}p,o{k}n) vs{k}p lin 1 {frequency:g} {frequency:g}",
+                      f"let {name} = inoise_spectrum",
+                      f'echo "{name} = $&{name}"']
+
+    # Swing, with every main input driven far beyond what the output can follow
+    lines += ["alterparam rngv = 0", "alterparam acm = 0", "alterparam acc = 0"]
+    for sign, label in ((1, "up"), (-1, "down")):
+        lines += [f"alterparam vdm = {sign}", "reset", "op"]
+        for k in INTEGRATORS:
+            name = f"swing_{k}_{label}"
+            lines += [f"let {name} = v(o{k}p) - v(o{k}n)", f'echo "{name} = $&{name}"']
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -384,42 +413,137 @@ def integrator_params(figures, passives, top):
         for range_name in RANGE_NAMES:
             e_dc, y_dc = need(figures, [f"e_dc{k}_{range_name}", f"y_dc{k}_{range_name}"], "integrators")
             offsets.append(e_dc - y_dc / params[f"a0_{k}_{range_name}"])
+            (density,) = need(figures, [f"noise_{k}_{range_name}"], "integrators")
+            if not 0.0 < density < 1e-6:
+                raise MeasureError(f"integrators: INT{k} reads {density:g} V/rtHz of input noise "
+                                   f"in the {range_name} range")
+            params[f"noise_{k}_{range_name}"] = density
         params[f"vos_{k}"] = float(np.mean(offsets))
+        params.update(swing_params(figures, k))
     return params
 
 
+def swing_params(figures, k):
+    """Differential output limits of op-amp k, from both overdriven runs."""
+    up, down = need(figures, [f"swing_{k}_up", f"swing_{k}_down"], "integrators")
+    high, low = max(up, down), min(up, down)
+    if high < 0.2 or low > -0.2:
+        raise MeasureError(f"integrators: op-amp {k} swings only from {low:g} V to {high:g} V")
+    return {f"y_max_{k}": high, f"y_min_{k}": low}
+
+
 # ---------------------------------------------------------------- whole filter
+# The operating point and response in both ranges, then the startup bench's
+# power-down release: 0.5 V held at the input, pd high from the operating
+# point and falling at 20 us. A mismatch sample leaves the release out.
 
-WHOLE_BODY = """\
-vinp   srcp  0  dc {vcm_level} ac 0.5
-vinn   srcn  0  dc {vcm_level} ac 0.5 180
+WHOLE_NODES = {
+    "e1": ("xdut.vg1p", "xdut.vg1m"), "e2": ("xdut.vg2p", "xdut.vg2m"), "e3": ("xdut.vg3p", "xdut.vg3m"),
+    "y1": ("xdut.y1p", "xdut.y1n"), "y2": ("xdut.y2p", "xdut.y2n"), "y3": ("outp", "outn"),
+}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach rv 0 1
-  alterparam rngv = $rv
-  reset
-  op
-  let op_outp = v(outp) - v(vcm)
-  let op_outn = v(outn) - v(vcm)
-  let op_y1p = v(xdut.y1p) - v(vcm)
-  let op_y1n = v(xdut.y1n) - v(vcm)
-  let op_y2p = v(xdut.y2p) - v(vcm)
-  let op_y2n = v(xdut.y2n) - v(vcm)
-  echo "whole_op_outp_$rv = $&op_outp"
-  echo "whole_op_outn_$rv = $&op_outn"
-  echo "whole_op_y1p_$rv = $&op_y1p"
-  echo "whole_op_y1n_$rv = $&op_y1n"
-  echo "whole_op_y2p_$rv = $&op_y2p"
-  echo "whole_op_y2n_$rv = $&op_y2n"
-  ac dec 200 10 2meg
-  let gain = db(v(outp) - v(outn))
-  wrdata whole_rng{$rv}.dat gain
-end
-.endc
-"""
+
+def whole_body(release):
+    saved = " ".join(f"v({node})" for pair in WHOLE_NODES.values() for node in pair)
+    lines = [
+        ".param vdiff = 0",
+        "vinp   srcp  0  dc {vcm_level + vdiff/2} ac 0.5",
+        "vinn   srcn  0  dc {vcm_level - vdiff/2} ac 0.5 180",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(vcm) {saved}",
+    ]
+    for rv in (0, 1):
+        lines += [f"alterparam rngv = {rv}", "reset", "op"]
+        for name, (positive, negative) in WHOLE_NODES.items():
+            for side, node in (("p", positive), ("n", negative)):
+                lines += [f"let op_{name}{side} = v({node}) - v(vcm)",
+                          f'echo "whole_op_{name}{side}_{rv} = $&op_{name}{side}"']
+        lines += ["ac dec 200 10 2meg", "let gain = db(v(outp) - v(outn))", f"wrdata whole_rng{rv}.dat gain"]
+    if release:
+        differences = " ".join(f"{name}" for name in WHOLE_NODES)
+        for rv in (0, 1):
+            lines += [f"alterparam rngv = {rv}", f"alterparam vdiff = {RELEASE_INPUT:g}", "alterparam pdv = 1",
+                      "alterparam pdstep = -1", f"alterparam tpd = {RELEASE_AT:g}", "alterparam wpd = 1",
+                      "reset", f"tran {RELEASE_STEP:g} {RELEASE_SPAN:g}"]
+            lines += [f"let {name} = v({p}) - v({n})" for name, (p, n) in WHOLE_NODES.items()]
+            lines += [f"wrdata whole_release_rng{rv}.dat {differences}"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def whole_levels(figures):
+    """Differential DC level of every state node in both ranges, checking that
+    each single-ended node sits near vcm."""
+    levels = {}
+    for rv, range_name in enumerate(RANGE_NAMES):
+        for name in WHOLE_NODES:
+            positive, negative = need(figures, [f"whole_op_{name}p_{rv}", f"whole_op_{name}n_{rv}"],
+                                      "whole filter")
+            for side, value in (("p", positive), ("n", negative)):
+                if abs(value) > OUTPUT_LIMIT:
+                    raise MeasureError(f"whole filter: {name}{side} sits {1e3 * value:.1f} mV from vcm "
+                                       f"in the {range_name} range")
+            levels[f"{name}_{range_name}"] = positive - negative
+    return levels
+
+
+def inplace_offsets(levels, params):
+    """Each op-amp's input offset from its own nodes in the filter,
+    vos = e - y / a0, averaged over both ranges."""
+    offsets = {}
+    for k in INTEGRATORS:
+        values = [levels[f"e{k}_{r}"] - levels[f"y{k}_{r}"] / params[f"a0_{k}_{r}"] for r in RANGE_NAMES]
+        offsets[f"vos_{k}"] = float(np.mean(values))
+    return offsets
+
+
+def read_table(path, columns, label):
+    """Rows of numbers under a header line, with exactly the given column count."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: not written")
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{label}: unreadable line '{line.strip()}'") from None
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{label}: unreadable line '{line.strip()}'")
+        rows.append(values)
+    if len(rows) < 10:
+        raise MeasureError(f"{label}: {len(rows)} rows")
+    return np.array(rows)
+
+
+def release_record(folder, range_name):
+    """Time and the six differential states of the transistor release run."""
+    table = read_table(folder / f"whole_release_rng{RANGE_INDEX[range_name]}.dat", 1 + len(WHOLE_NODES),
+                       f"release in the {range_name} range")
+    time = table[:, 0]
+    states = {name: table[:, index + 1] for index, name in enumerate(WHOLE_NODES)}
+    return time, states
+
+
+def hold_params(records):
+    """The held state per volt of input, from the first sample of each release
+    run, where pd is high."""
+    params = {}
+    for range_name, (time, states) in records.items():
+        if time[0] != 0.0:
+            raise MeasureError(f"release in the {range_name} range starts at {time[0]:g} s")
+        for name, values in states.items():
+            params[f"hold_{name}_{range_name}"] = float(values[0]) / RELEASE_INPUT
+    return params
+
+
+def release_settling(time, output):
+    """Settling to SETTLE_TOLERANCE of the record's last value after release."""
+    return settle_time(time, output - output[-1], SETTLE_TOLERANCE, RELEASE_AT)
 
 
 def read_sweep(path):
@@ -446,28 +570,91 @@ def interp_db(frequency, gain, target):
 
 # ---------------------------------------------------------------- model
 
-def write_params(path, params):
-    lines = [f"r_source {SOURCE_OHM:.9g}"]
+def params_header(corner):
+    return (f"# Model parameters at {corner}, written by benches/model.py "
+            f"(signoff sim signoff/aaf.toml model --corner {corner})")
+
+
+def write_params(path, params, corner):
+    lines = [params_header(corner), f"r_source {SOURCE_OHM:.9g}"]
     lines += [f"{name} {value:.9g}" for name, value in sorted(params.items())]
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, params_path, tones):
+def run_model(folder, params_path, tones, offset=False, release=False):
+    """Tone gains in dB, and with offset and release their records by range.
+    The model runs without noise."""
     if not TONE_BINARY.is_file():
         raise MeasureError(f"{TONE_BINARY}: not built (make model)")
     tones_path = folder / "model_tones.txt"
     out_path = folder / "model_gains.txt"
+    offset_path = folder / "model_offset.txt"
+    release_path = folder / "model_release.txt"
     tones_path.write_text("".join(f"{RANGE_INDEX[r]} {f:.9g}\n" for r, f in tones))
+    arguments = [str(TONE_BINARY), f"+aaf_params={params_path}", f"+tones={tones_path}", f"+out={out_path}",
+                 "+aaf_noise=0"]
+    if offset:
+        arguments.append(f"+offset={offset_path}")
+    if release:
+        arguments.append(f"+release={release_path}")
     try:
-        result = subprocess.run([str(TONE_BINARY), f"+aaf_params={params_path}", f"+tones={tones_path}",
-                                 f"+out={out_path}"], cwd=folder, capture_output=True, text=True,
-                                timeout=MODEL_TIMEOUT_S)
+        result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=MODEL_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"model: no result in {MODEL_TIMEOUT_S} s") from None
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"model: exited with {result.returncode}, see model.log")
-    return read_model_gains(out_path, len(tones))
+    gains = read_model_gains(out_path, len(tones))
+    if not (offset or release):
+        return gains
+    records = {}
+    if offset:
+        records["offset"] = read_model_offsets(offset_path)
+    if release:
+        records["release"] = read_model_release(release_path)
+    return gains, records
+
+
+def read_model_offsets(path):
+    """Output level with no input, by range."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: not written")
+    levels = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        try:
+            rv, level = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'") from None
+        if len(words) != 2 or rv not in (0, 1) or not math.isfinite(level):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'")
+        levels[RANGE_NAMES[rv]] = level
+    if set(levels) != set(RANGE_NAMES):
+        raise MeasureError(f"{path.name}: {len(levels)} ranges")
+    return levels
+
+
+def read_model_release(path):
+    """Time and output after release, by range."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: not written")
+    rows = {name: [] for name in RANGE_NAMES}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        try:
+            rv, time, level = int(words[0]), float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'") from None
+        if len(words) != 3 or rv not in (0, 1) or not (math.isfinite(time) and math.isfinite(level)):
+            raise MeasureError(f"{path.name}: unreadable line '{line.strip()}'")
+        rows[RANGE_NAMES[rv]].append((time, level))
+    records = {}
+    for name, values in rows.items():
+        if len(values) < 10:
+            raise MeasureError(f"{path.name}: {len(values)} samples in the {name} range")
+        data = np.array(values)
+        records[name] = (data[:, 0], data[:, 1])
+    return records
 
 
 def read_model_gains(path, count):
@@ -518,14 +705,91 @@ def model_report(params, banks, sweeps, edges, modelled):
         report[f"coupling_{bank}_match_pct"] = shares[-1]
     report["coupling_match_pct"] = max(shares)
 
-    # Each coupling bank must switch exactly four units
+    # Each coupling bank in place must switch exactly four units' worth
     steps = []
     for bank in ("13", "31"):
-        step = banks[f"c_{bank}_10k"] / banks[f"c_{bank}_40k"]
+        step = params[f"c_{bank}_10k"] / params[f"c_{bank}_40k"]
         report[f"bank_{bank}_step"] = step
         steps.append(100.0 * abs(step / RANGE_STEP - 1.0))
     report["bank_step_error_pct"] = max(steps)
     return report
+
+
+def offset_report(levels, modelled):
+    """Output offset of the model against the transistor filter, both ranges."""
+    report = {}
+    errors = []
+    for range_name in RANGE_NAMES:
+        transistor = levels[f"y3_{range_name}"]
+        report[f"offset_{range_name}_mv"] = 1e3 * transistor
+        report[f"offset_model_{range_name}_mv"] = 1e3 * modelled[range_name]
+        errors.append(1e3 * abs(modelled[range_name] - transistor))
+    report["offset_error_mv"] = max(errors)
+    return report
+
+
+def release_report(records, modelled):
+    """Settling after power-down release, model against transistors, both ranges."""
+    report = {}
+    errors = []
+    for range_name in RANGE_NAMES:
+        time, states = records[range_name]
+        transistor = release_settling(time, states["y3"])
+        model_time, model_output = modelled[range_name]
+        settled = release_settling(model_time, model_output)
+        if transistor <= 0.0:
+            raise MeasureError(f"release in the {range_name} range: the transistors never leave the band")
+        report[f"settle_{range_name}_us"] = 1e6 * transistor
+        report[f"settle_model_{range_name}_us"] = 1e6 * settled
+        errors.append(100.0 * abs(settled / transistor - 1.0))
+    report["release_error_pct"] = max(errors)
+    return report
+
+
+# Values that sit near zero are compared against a floor in place of their
+# own size: offsets against 1 mV, held states against 0.05 V per volt.
+PARAM_FLOORS = {"vos_": 1e-3, "hold_": 0.05}
+
+
+def read_params_file(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no committed parameter file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            value = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable line {number}") from None
+        if len(words) != 2 or not math.isfinite(value) or words[0] in params:
+            raise MeasureError(f"{path.name}: unreadable line {number}")
+        params[words[0]] = value
+    return params
+
+
+def params_difference(measured, committed):
+    """Largest relative difference in %, and the parameter that sets it."""
+    if set(measured) != set(committed):
+        extra = sorted(set(measured) ^ set(committed))
+        raise MeasureError(f"committed parameters differ in their names: {', '.join(extra)}")
+    worst, name = 0.0, ""
+    for key, value in measured.items():
+        floor = next((level for prefix, level in PARAM_FLOORS.items() if key.startswith(prefix)), 0.0)
+        scale = max(abs(committed[key]), floor)
+        if scale == 0.0:
+            raise MeasureError(f"committed {key} is zero")
+        difference = 100.0 * abs(value - committed[key]) / scale
+        if difference >= worst:
+            worst, name = difference, key
+    return worst, name
+
+
+def is_mismatch_sample(header):
+    """A sample header switches the kit's mismatch on."""
+    text = Path(header).read_text()
+    return re.search(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\b", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
 # ----------------------------------------------------------------------------
@@ -541,6 +805,7 @@ def bench():
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     ratio, nominal = load_design()
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    sample = is_mismatch_sample(header)
 
     passives = run_spice(folder, "passives", deck_text(
         f"Vetleap model bench passives at {corner}", passives_body(), header, netlist,
@@ -554,26 +819,47 @@ def bench():
     params = dict(chains)
     params.update(integrator_params(blocks, banks, top))
 
+    # Every ngspice run draws its own mismatch, so a sample's offsets are read
+    # in the filter that the model is compared with, not in the block runs.
     whole = run_spice(folder, "whole", deck_text(
-        f"Vetleap model bench whole filter at {corner}", WHOLE_BODY, header, netlist,
+        f"Vetleap model bench whole filter at {corner}", whole_body(not sample), header, netlist,
         [ROOT / "benches/aaf_fixture.spice", ROOT / "benches/aaf_nodeset.spice"]))
-    for name, value in whole.items():
-        if name.startswith("whole_op_") and abs(value) > OUTPUT_LIMIT:
-            raise MeasureError(f"whole filter: {name[9:]} sits {1e3 * value:.1f} mV from vcm")
+    levels = whole_levels(whole)
+    params.update(inplace_offsets(levels, params))
     sweeps = {name: read_sweep(folder / f"whole_rng{RANGE_INDEX[name]}.dat") for name in RANGE_NAMES}
+    records = {}
+    if not sample:
+        records = {name: release_record(folder, name) for name in RANGE_NAMES}
+        params.update(hold_params(records))
+    else:
+        # No release run in a sample, so the corner's held state stands in
+        committed = read_params_file(PARAMS_DIR / f"{corner}.txt")
+        params.update({key: value for key, value in committed.items() if key.startswith("hold_")})
 
     params_path = folder / "aaf_model_params.txt"
-    write_params(params_path, params)
+    write_params(params_path, params, corner)
 
     # Edge tones, then a sweep for the datasheet
     edges = measured_edges(sweeps, ratio)
     tones = [(name, factor * edges[name]) for name in RANGE_NAMES for factor in (1.0, 2.0)]
     sweep = [(name, f) for name in RANGE_NAMES
              for f in nominal[name] * np.logspace(-1, math.log10(5), SWEEP_TONES)]
-    gains = run_model(folder, params_path, tones + sweep)
+    gains, outputs = run_model(folder, params_path, tones + sweep, offset=True, release=not sample)
     modelled = dict(zip(tones + sweep, gains))
 
     report = model_report(params, banks, sweeps, edges, modelled)
+    report.update(offset_report(levels, outputs["offset"]))
+    if not sample:
+        report.update(release_report(records, outputs["release"]))
+        # A committed file that is missing or has other names leaves the
+        # figure out, which fails its row and no other.
+        try:
+            difference, name = params_difference(read_params_file(params_path),
+                                                 read_params_file(PARAMS_DIR / f"{corner}.txt"))
+            report["params_diff_pct"] = difference
+            print(f"largest difference from model/params/{corner}.txt: {name}", file=sys.stderr)
+        except MeasureError as error:
+            print(f"no parameter comparison: {error}", file=sys.stderr)
     for range_name in RANGE_NAMES:
         frequency, gain = sweeps[range_name]
         rows = [f"{f:.6g} {modelled[(name, f)]:.6f} {interp_db(frequency, gain, f):.6f}"
@@ -584,6 +870,8 @@ def bench():
         report[f"gbw_{k}_40k_mhz"] = params[f"gbw_{k}_40k"] / 1e6
         report[f"a0_{k}_db"] = 20 * math.log10(params[f"a0_{k}_10k"])
         report[f"vos_{k}_mv"] = 1e3 * params[f"vos_{k}"]
+        report[f"noise_{k}_40k_nv"] = 1e9 * params[f"noise_{k}_40k"]
+        report[f"swing_{k}_v"] = min(params[f"y_max_{k}"], -params[f"y_min_{k}"])
     return report
 
 

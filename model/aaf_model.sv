@@ -39,6 +39,11 @@ module aaf_model #(
     real a0      [3][2];            // op-amp gain at DC with its real load
     real gbw     [3][2];            // op-amp gain-bandwidth, Hz
     real vos     [3];               // op-amp input offset
+    real noise   [3][2];            // white noise at the main input, V/rtHz
+    real y_max   [3];               // output limits
+    real y_min   [3];
+    real hold_e  [3][2];            // power-down state per volt of input
+    real hold_y  [3][2];
 
     string path;
 
@@ -83,11 +88,35 @@ module aaf_model #(
             "vos_1":      vos[0]     = value;
             "vos_2":      vos[1]     = value;
             "vos_3":      vos[2]     = value;
+            "noise_1_10k": noise[0][0] = value;
+            "noise_1_40k": noise[0][1] = value;
+            "noise_2_10k": noise[1][0] = value;
+            "noise_2_40k": noise[1][1] = value;
+            "noise_3_10k": noise[2][0] = value;
+            "noise_3_40k": noise[2][1] = value;
+            "y_max_1":    y_max[0]    = value;
+            "y_min_1":    y_min[0]    = value;
+            "y_max_2":    y_max[1]    = value;
+            "y_min_2":    y_min[1]    = value;
+            "y_max_3":    y_max[2]    = value;
+            "y_min_3":    y_min[2]    = value;
+            "hold_e1_10k": hold_e[0][0] = value;
+            "hold_y1_10k": hold_y[0][0] = value;
+            "hold_e1_40k": hold_e[0][1] = value;
+            "hold_y1_40k": hold_y[0][1] = value;
+            "hold_e2_10k": hold_e[1][0] = value;
+            "hold_y2_10k": hold_y[1][0] = value;
+            "hold_e2_40k": hold_e[1][1] = value;
+            "hold_y2_40k": hold_y[1][1] = value;
+            "hold_e3_10k": hold_e[2][0] = value;
+            "hold_y3_10k": hold_y[2][0] = value;
+            "hold_e3_40k": hold_e[2][1] = value;
+            "hold_y3_40k": hold_y[2][1] = value;
             default:      $fatal(1, "aaf_model: %s: unknown parameter %s", path, name);
         endcase
     endfunction
 
-    localparam int PARAM_COUNT = 39;
+    localparam int PARAM_COUNT = 63;
 
     task automatic load_params();
         int    file;
@@ -119,20 +148,65 @@ module aaf_model #(
         $fclose(file);
         if (count != PARAM_COUNT)
             $fatal(1, "aaf_model: %s holds %0d values, %0d expected", path, count, PARAM_COUNT);
+        for (int k = 0; k < 3; k++)
+            if (y_max[k] <= 0.0 || y_min[k] >= 0.0)
+                $fatal(1, "aaf_model: %s: output limits of op-amp %0d do not span zero", path, k + 1);
     endtask
+
+    // ---------------------------------------------------------------- run-time options
+    // +aaf_noise=0     no noise (default on)
+    // +aaf_seed=N      noise seed (default 1, the same in every instance)
+    // +aaf_vosK_mv=X   input offset of op-amp K (1 to 3) in mV, in place of
+    //                  the file's vos_K, for example a mismatch sample's
+
+    bit              noise_on;
+    longint unsigned noise_state;
+
+    task automatic load_options();
+        int     flag;
+        longint seed;
+        real    offset_mv;
+
+        noise_on = 1'b1;
+        if ($value$plusargs("aaf_noise=%d", flag))
+            noise_on = (flag != 0);
+        seed = 1;
+        void'($value$plusargs("aaf_seed=%d", seed));
+        noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+        if ($value$plusargs("aaf_vos1_mv=%f", offset_mv)) vos[0] = 1e-3 * offset_mv;
+        if ($value$plusargs("aaf_vos2_mv=%f", offset_mv)) vos[1] = 1e-3 * offset_mv;
+        if ($value$plusargs("aaf_vos3_mv=%f", offset_mv)) vos[2] = 1e-3 * offset_mv;
+    endtask
+
+    // ---------------------------------------------------------------- noise source
+    // xorshift64* for uniform draws and Box-Muller for Gaussian ones, so a
+    // seed gives the same sequence under every simulator.
+
+    function automatic real uniform();
+        noise_state = noise_state ^ (noise_state >> 12);
+        noise_state = noise_state ^ (noise_state << 25);
+        noise_state = noise_state ^ (noise_state >> 27);
+        return (real'((noise_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function automatic real gaussian();
+        return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
+    endfunction
 
     // ---------------------------------------------------------------- state equations
 
-    real e [3];
-    real y [3];
+    real e     [3];
+    real y     [3];
+    real drift [3];
     int  range;
 
-    // Op-amp k holds y = A e with one pole: dy/dt = wp (a0 (e - vos) - y).
-    // Each virtual ground sums its input currents, the integrating capacitor
-    // from the output, the coupling capacitor from the far output and its own
-    // capacitance to ground:
+    // Op-amp k holds y = A e with one pole: dy/dt = wp (a0 (e - vos) - y),
+    // and its output stops at y_min and y_max. Each virtual ground sums its
+    // input currents, the integrating capacitor from the output, the coupling
+    // capacitor from the far output and its own capacitance to ground:
     //   (c_int + c_cpl + c_par) de/dt = sum g (s - e) - c_int dy/dt + c_cpl dc/dt
-    // A crossed pair at the top level enters as s = -y.
+    // A crossed pair at the top level enters as s = -y. Each block's noise,
+    // drift[k], is a voltage in series with its main input.
     task automatic slopes(input real vin_now, input real e_now[3], input real y_now[3],
                           output real de[3], output real dy[3]);
         real wp;
@@ -141,14 +215,16 @@ module aaf_model #(
         for (int k = 0; k < 3; k++) begin
             wp = 2.0 * 3.141592653589793 * gbw[k][range] / a0[k][range];
             dy[k] = wp * (a0[k][range] * (e_now[k] - vos[k]) - y_now[k]);
+            if ((y_now[k] >= y_max[k] && dy[k] > 0.0) || (y_now[k] <= y_min[k] && dy[k] < 0.0))
+                dy[k] = 0.0;
         end
 
-        sum1 = 1.0 / (r_in + r_source) * (vin_now - e_now[0])
+        sum1 = 1.0 / (r_in + r_source) * (vin_now + drift[0] - e_now[0])
              + 1.0 / r_11 * (-y_now[0] - e_now[0])
              + 1.0 / r_12 * (-y_now[1] - e_now[0]);
-        sum2 = 1.0 / r_21 * (y_now[0] - e_now[1])
+        sum2 = 1.0 / r_21 * (y_now[0] + drift[1] - e_now[1])
              + 1.0 / r_23 * (-y_now[2] - e_now[1]);
-        sum3 = 1.0 / r_32 * (y_now[1] - e_now[2])
+        sum3 = 1.0 / r_32 * (y_now[1] + drift[2] - e_now[2])
              + 1.0 / r_33 * (-y_now[2] - e_now[2]);
 
         de[0] = (sum1 - c_int[0][range] * dy[0] + c_13[range] * dy[2])
@@ -162,6 +238,10 @@ module aaf_model #(
     task automatic step(input real vin_now, input real h);
         real e1[3], y1[3], e2[3], y2[3], e3[3], y3[3], e4[3], y4[3];
         real et[3], yt[3];
+
+        // Noise held over the step, one-sided density to a variance of S / 2h
+        for (int k = 0; k < 3; k++)
+            drift[k] = noise_on ? noise[k][range] * $sqrt(0.5 / h) * gaussian() : 0.0;
 
         slopes(vin_now, e, y, e1, y1);
         for (int k = 0; k < 3; k++) begin
@@ -182,6 +262,7 @@ module aaf_model #(
         for (int k = 0; k < 3; k++) begin
             e[k] = e[k] + h / 6.0 * (e1[k] + 2.0 * e2[k] + 2.0 * e3[k] + e4[k]);
             y[k] = y[k] + h / 6.0 * (y1[k] + 2.0 * y2[k] + 2.0 * y3[k] + y4[k]);
+            y[k] = (y[k] > y_max[k]) ? y_max[k] : (y[k] < y_min[k]) ? y_min[k] : y[k];
         end
     endtask
 
@@ -216,13 +297,26 @@ module aaf_model #(
     endtask
 
     // ---------------------------------------------------------------- time loop
-    // Power-down discharges every group, so release starts from zero.
+    // In power-down the op-amps are off and the resistor network holds each
+    // node at a fixed share of the input, measured on transistors. The
+    // states follow the input at once, which is exact after a long
+    // power-down and only approximate for a pulse shorter than the network's
+    // time constant.
+
+    task automatic hold(input real vin_now);
+        for (int k = 0; k < 3; k++) begin
+            e[k] = hold_e[k][range] * vin_now;
+            y[k] = hold_y[k][range] * vin_now;
+        end
+    endtask
 
     initial begin
         load_params();
+        load_options();
         for (int k = 0; k < 3; k++) begin
-            e[k] = 0.0;
-            y[k] = 0.0;
+            e[k]     = 0.0;
+            y[k]     = 0.0;
+            drift[k] = 0.0;
         end
         range = (rng === 1'b1) ? 1 : 0;
         vout  = 0.0;
@@ -230,11 +324,8 @@ module aaf_model #(
 
     always #(STEP_NS) begin
         if (pd !== 1'b0) begin
-            for (int k = 0; k < 3; k++) begin
-                e[k] = 0.0;
-                y[k] = 0.0;
-            end
             range = (rng === 1'b1) ? 1 : 0;
+            hold(vin);
         end else begin
             if (((rng === 1'b1) ? 1 : 0) != range)
                 change_range((rng === 1'b1) ? 1 : 0);

@@ -5,9 +5,11 @@
 `timescale 1ns / 1ps
 
 // Reads "range frequency" lines from +tones=FILE and writes "range frequency
-// gain_db phase_deg" lines to +out=FILE. Each tone starts from the
-// discharged filter, runs SETTLE_TAU of the slowest pole's time constant and
-// is then correlated over whole periods.
+// gain_db phase_deg" lines to +out=FILE. Each tone starts from power-down
+// with no input, runs SETTLE_TAU of the slowest pole's time constant and is
+// then correlated over whole periods. +offset=FILE adds each range's output
+// with no input, and +release=FILE each range's output after a long
+// power-down with RELEASE_INPUT held.
 
 module aaf_tone;
 
@@ -20,6 +22,12 @@ module aaf_tone;
     // Slowest pole of the prototype, 0.315 wp, with 30% for slow passives
     localparam real TAU_10K = 1.3 * 50.56e-6;
     localparam real TAU_40K = 1.3 * 12.64e-6;
+
+    // Power-down release, as the startup bench runs it on transistors
+    localparam real    RELEASE_INPUT = 0.5;
+    localparam real    RELEASE_AT_S  = 20e-6;
+    localparam real    RELEASE_S     = 700e-6;
+    localparam longint RECORD_STEPS  = 20;
 
     real  vin;
     real  vout;
@@ -76,9 +84,43 @@ module aaf_tone;
         phase_deg = 180.0 / PI * $atan2(sum_cos, sum_sin);
     endtask
 
+    // ---------------------------------------------------------------- offset
+    task automatic measure_offset(input int range, output real level);
+        longint settle_steps;
+
+        settle_steps = longint'($ceil(2.0 * SETTLE_TAU * ((range == 1) ? TAU_40K : TAU_10K)
+                                      / (STEP_NS * 1e-9)));
+        pd  = 1'b1;
+        rng = (range == 1) ? 1'b1 : 1'b0;
+        vin = 0.0;
+        #(2 * STEP_NS);
+        pd = 1'b0;
+        for (longint n = 0; n < settle_steps; n++)
+            #(STEP_NS);
+        level = vout;
+    endtask
+
+    // ---------------------------------------------------------------- power-down release
+    task automatic record_release(input int range, input int file);
+        longint steps;
+
+        steps = longint'($ceil(RELEASE_S / (STEP_NS * 1e-9)));
+        pd  = 1'b1;
+        rng = (range == 1) ? 1'b1 : 1'b0;
+        vin = RELEASE_INPUT;
+        for (longint n = 0; n < steps; n++) begin
+            if (n == longint'($ceil(RELEASE_AT_S / (STEP_NS * 1e-9))))
+                pd = 1'b0;
+            if (n % RECORD_STEPS == 0)
+                $fdisplay(file, "%0d %.9e %.12e", range, n * STEP_NS * 1e-9, vout);
+            #(STEP_NS);
+        end
+    endtask
+
     // ---------------------------------------------------------------- tone list
     string tones_path;
     string out_path;
+    string extra_path;
     int    tones;
     int    out;
     int    found;
@@ -86,6 +128,7 @@ module aaf_tone;
     real   frequency;
     real   gain_db;
     real   phase_deg;
+    real   level;
     int    count;
 
     initial begin
@@ -114,6 +157,26 @@ module aaf_tone;
         $fclose(out);
         if (count == 0)
             $fatal(1, "aaf_tone: %s holds no tones", tones_path);
+
+        if ($value$plusargs("offset=%s", extra_path)) begin
+            out = $fopen(extra_path, "w");
+            if (out == 0)
+                $fatal(1, "aaf_tone: cannot write %s", extra_path);
+            for (int r = 0; r < 2; r++) begin
+                measure_offset(r, level);
+                $fdisplay(out, "%0d %.12e", r, level);
+            end
+            $fclose(out);
+        end
+
+        if ($value$plusargs("release=%s", extra_path)) begin
+            out = $fopen(extra_path, "w");
+            if (out == 0)
+                $fatal(1, "aaf_tone: cannot write %s", extra_path);
+            for (int r = 0; r < 2; r++)
+                record_release(r, out);
+            $fclose(out);
+        end
         $finish;
     end
 

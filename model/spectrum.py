@@ -155,7 +155,7 @@ def read_samples(path, points, rate=SAMPLE_RATE):
     return np.asarray(values)
 
 
-def run_case(binary, params, folder, name, range_index, frequency, points, amplitude=AMPLITUDE):
+def run_case(binary, params, folder, name, range_index, frequency, points, amplitude=AMPLITUDE, noise=False):
     binary = Path(binary)
     if not binary.is_file():
         raise MeasureError(f"{binary}: not built (make spectrum)")
@@ -163,7 +163,7 @@ def run_case(binary, params, folder, name, range_index, frequency, points, ampli
     out_path.unlink(missing_ok=True)
     command = [str(binary), f"+aaf_params={Path(params).resolve()}", f"+range={range_index}",
                f"+freq={frequency!r}", f"+amplitude={amplitude!r}", f"+points={points}",
-               f"+out={out_path.resolve()}"]
+               f"+out={out_path.resolve()}", f"+aaf_noise={int(noise)}"]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
     except subprocess.TimeoutExpired:
@@ -220,7 +220,7 @@ def measure(args):
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(run_case, args.binary, args.params, args.out, name, range_index, frequency,
-                               args.points)
+                               args.points, noise=args.noise)
                    for name, range_index, frequency, _ in plans]
         results = [future.result() for future in futures]
 
@@ -252,6 +252,7 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, default=PLOT, help="picture to draw")
     parser.add_argument("--points", type=int, default=POINTS, help="samples per record")
     parser.add_argument("--jobs", type=int, default=JOBS, help="runs at once")
+    parser.add_argument("--noise", action="store_true", help="with the model's noise")
     args = parser.parse_args(argv)
     if args.points < 64 or args.jobs < 1:
         parser.error("--points must be at least 64 and --jobs at least 1")
