@@ -316,10 +316,6 @@ def integrators_body():
             for node in (f"y{k}p", f"y{k}n"):
                 lines += [f"let op_{node}_{range_name} = v({node}) - v(vcm)",
                           f'echo "op_{node}_{range_name} = $&op_{node}_{range_name}"']
-            lines += [f"let e_dc{k}_{range_name} = v(a{k}p) - v(a{k}n)",
-                      f"let y_dc{k}_{range_name} = v(o{k}p) - v(o{k}n)",
-                      f'echo "e_dc{k}_{range_name} = $&e_dc{k}_{range_name}"',
-                      f'echo "y_dc{k}_{range_name} = $&y_dc{k}_{range_name}"']
         for run in RUNS:
             if run == "coupled":
                 lines += ["alterparam acm = 0", "alterparam acc = 1", "reset"]
@@ -359,8 +355,9 @@ def read_complex(figures, name, label):
 
 
 def integrator_params(figures, passives, top):
-    """Per integrator and range: op-amp gain, bandwidth and input capacitance,
-    and the cell's own integrating and coupling capacitance, read in place."""
+    """Per integrator and range: op-amp gain, bandwidth, input capacitance and
+    output limits, the cell's own integrating and coupling capacitance, read
+    in place, and the block's noise at its main input."""
     params = {}
     for range_name in RANGE_NAMES:
         omega = 2 * math.pi * EDGE_HZ[range_name]
@@ -409,16 +406,12 @@ def integrator_params(figures, passives, top):
             params[f"gbw_{k}_{range_name}"] = EDGE_HZ[range_name] / inverse.imag
             params[f"c_par{k}_{range_name}"] = max(amplifier_input, 0.0) + bank_top
     for k in INTEGRATORS:
-        offsets = []
         for range_name in RANGE_NAMES:
-            e_dc, y_dc = need(figures, [f"e_dc{k}_{range_name}", f"y_dc{k}_{range_name}"], "integrators")
-            offsets.append(e_dc - y_dc / params[f"a0_{k}_{range_name}"])
             (density,) = need(figures, [f"noise_{k}_{range_name}"], "integrators")
             if not 0.0 < density < 1e-6:
                 raise MeasureError(f"integrators: INT{k} reads {density:g} V/rtHz of input noise "
                                    f"in the {range_name} range")
             params[f"noise_{k}_{range_name}"] = density
-        params[f"vos_{k}"] = float(np.mean(offsets))
         params.update(swing_params(figures, k))
     return params
 

@@ -108,6 +108,7 @@ module aaf_tone;
         pd  = 1'b1;
         rng = (range == 1) ? 1'b1 : 1'b0;
         vin = RELEASE_INPUT;
+        #(2 * STEP_NS);
         for (longint n = 0; n < steps; n++) begin
             if (n == longint'($ceil(RELEASE_AT_S / (STEP_NS * 1e-9))))
                 pd = 1'b0;
