@@ -71,6 +71,19 @@ build/model/aaf_tone: $(MODEL_SOURCES)
 	    -Mdir build/model/obj -o aaf_tone
 	cp build/model/obj/aaf_tone $@
 
+# The committed parameter files, one model bench run per corner. A run whose
+# rows miss still writes its file, so only a missing file stops the loop.
+# Mismatch samples read the committed tt file and add nothing to it.
+MODEL_CORNERS = tt slow_cold fast_hot slow_cold_rc_fast fast_hot_rc_slow
+
+.PHONY: model-params
+model-params: netlists layout model
+	@for corner in $(MODEL_CORNERS); do \
+	    rm -rf build/sim-model-$$corner; \
+	    $(SIGNOFF) sim signoff/aaf.toml model --corner $$corner --samples 0 --out build/sim-model-$$corner; \
+	    cp build/sim-model-$$corner/spec/model/$$corner/aaf_model_params.txt model/params/$$corner.txt || exit 1; \
+	done
+
 # ---------------------------------------------------------------- ready logic bench
 # aaf_ctrl with the model under Verilator, which the ctrl_bench bench runs.
 # The RTL carries no timescale, and the bench's delays follow the clock it

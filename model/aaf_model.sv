@@ -195,9 +195,9 @@ module aaf_model #(
 
     // ---------------------------------------------------------------- state equations
 
-    real e     [3];
-    real y     [3];
-    real drift [3];
+    real e        [3];
+    real y        [3];
+    real noise_in [3];
     int  range;
 
     // Op-amp k holds y = A e with one pole: dy/dt = wp (a0 (e - vos) - y),
@@ -206,7 +206,7 @@ module aaf_model #(
     // capacitor from the far output and its own capacitance to ground:
     //   (c_int + c_cpl + c_par) de/dt = sum g (s - e) - c_int dy/dt + c_cpl dc/dt
     // A crossed pair at the top level enters as s = -y. Each block's noise,
-    // drift[k], is a voltage in series with its main input.
+    // noise_in[k], is a voltage in series with its main input.
     task automatic slopes(input real vin_now, input real e_now[3], input real y_now[3],
                           output real de[3], output real dy[3]);
         real wp;
@@ -219,12 +219,12 @@ module aaf_model #(
                 dy[k] = 0.0;
         end
 
-        sum1 = 1.0 / (r_in + r_source) * (vin_now + drift[0] - e_now[0])
+        sum1 = 1.0 / (r_in + r_source) * (vin_now + noise_in[0] - e_now[0])
              + 1.0 / r_11 * (-y_now[0] - e_now[0])
              + 1.0 / r_12 * (-y_now[1] - e_now[0]);
-        sum2 = 1.0 / r_21 * (y_now[0] + drift[1] - e_now[1])
+        sum2 = 1.0 / r_21 * (y_now[0] + noise_in[1] - e_now[1])
              + 1.0 / r_23 * (-y_now[2] - e_now[1]);
-        sum3 = 1.0 / r_32 * (y_now[1] + drift[2] - e_now[2])
+        sum3 = 1.0 / r_32 * (y_now[1] + noise_in[2] - e_now[2])
              + 1.0 / r_33 * (-y_now[2] - e_now[2]);
 
         de[0] = (sum1 - c_int[0][range] * dy[0] + c_13[range] * dy[2])
@@ -241,7 +241,7 @@ module aaf_model #(
 
         // Noise held over the step, one-sided density to a variance of S / 2h
         for (int k = 0; k < 3; k++)
-            drift[k] = noise_on ? noise[k][range] * $sqrt(0.5 / h) * gaussian() : 0.0;
+            noise_in[k] = noise_on ? noise[k][range] * $sqrt(0.5 / h) * gaussian() : 0.0;
 
         slopes(vin_now, e, y, e1, y1);
         for (int k = 0; k < 3; k++) begin
@@ -316,7 +316,7 @@ module aaf_model #(
         for (int k = 0; k < 3; k++) begin
             e[k]     = 0.0;
             y[k]     = 0.0;
-            drift[k] = 0.0;
+            noise_in[k] = 0.0;
         end
         range = (rng === 1'b1) ? 1 : 0;
         vout  = 0.0;
