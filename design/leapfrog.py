@@ -82,6 +82,18 @@ BANKS = [
     ("aaf_cc31", "Cc31", 1, "aaf_bank"),
 ]
 
+# Switch widths of each aaf_bank cell in um: series NMOS, series PMOS,
+# shorting NMOS, shorting PMOS. The integrating groups' 5/10 um series gates
+# settle 6 pF in 10 ns at slow_cold. A coupling unit is 14 to 26 times
+# smaller, so its series gates are cut to 12 kOhm (Cc13) and 6 kOhm (Cc31)
+# at vcm and slow_cold, about 3 ns for either unit. Narrow gates keep the
+# diffusion and strips of an off unit away from the virtual ground.
+BANK_SWITCHES = {
+    "aaf_cc13": (1.0, 2.0, 0.5, 1.0),
+    "aaf_cc31": (2.0, 4.0, 0.5, 1.0),
+}
+SWITCH_PARAMETERS = ("w_series_n", "w_series_p", "w_short_n", "w_short_p")
+
 # ----------------------------------------------------------------------------
 # Ladder synthesis
 # ----------------------------------------------------------------------------
@@ -457,6 +469,8 @@ def derive():
             "w_um": side,
             "l_um": side,
         }
+        if cell in BANK_SWITCHES:
+            capacitors[cell]["switches_um"] = dict(zip(SWITCH_PARAMETERS, BANK_SWITCHES[cell]))
 
     ranges = {}
     for name, r in RANGES.items():
@@ -567,8 +581,9 @@ def render_spice(values):
     lines += _columns(summary)
 
     for cell, item in values["capacitors"].items():
+        switches = "".join(f" {name}={_num(width)}" for name, width in item.get("switches_um", {}).items())
         lines += ["", f".subckt {cell} vdd vss rng bot top",
-                  f"xbank vdd vss rng bot top {item['bank']} w={_num(item['w_um'])} l={_num(item['l_um'])}",
+                  f"xbank vdd vss rng bot top {item['bank']} w={_num(item['w_um'])} l={_num(item['l_um'])}{switches}",
                   f".ends {cell}"]
     return "\n".join(lines) + "\n"
 

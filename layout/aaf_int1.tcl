@@ -6,9 +6,16 @@
 # the origin, the bank switches sit to its left and the op-amp below it.
 
 # ---------------------------------------------------------------- sizes
-# Banks, from aaf_intbank and aaf_bank
+# Banks, from aaf_intbank and the derivation's aaf_cc13
 set int_unit      27.2361
 set cc_unit       10.5366
+
+# Bank switch widths: series PMOS, series NMOS, shorting PMOS, shorting NMOS.
+# A Cc13 unit is 26 times smaller than an integrating group, so its series
+# gate is narrowed to 12 kOhm at slow_cold, which still settles the unit in
+# 3 ns, and its off strips and diffusion couple less into vgp and vgm.
+set int_switch_widths {10  5  2  1}
+set cc_switch_widths  {2   1  1  0.5}
 
 # Op-amp, from aaf_ota: kit device, total width, length and fingers
 array set ota_size {
@@ -157,27 +164,37 @@ box 0 0 0 0
 # ---------------------------------------------------------------- bank switches
 # One bank's two inverters, three series gates (top to unitN) and three
 # shorting gates (unitN to bot) in eight columns, NMOS below and PMOS above.
-# Gate buses run between the rows and the bank buses above the PMOS row.
+# Gate buses run between the rows and the bank buses above the PMOS row,
+# where a vss bus keeps the top bus apart from the bottom-plate and unit
+# buses.
 
 set column_step   3.6
 set riser_offset  1.2
 set pmos_top      24.26
 array set gate_bus {selb_n 7.85 sel_n 8.75 rng 9.65 sel_p 10.55 selb_p 11.45}
-array set bank_bus {top 1.25 bot 2.15 unit3 3.55 unit2 4.45 unit1 5.35}
+array set bank_bus {top 1.25 shield 2.15 bot 3.05 unit3 3.95 unit2 4.85 unit1 5.75}
 
-set switch_columns {
-    {inv1  pfet_01v8     1  0.15 rng  nfet_01v8     0.5 0.15 rng  sel   vdd}
-    {inv2  pfet_01v8     1  0.15 sel  nfet_01v8     0.5 0.15 sel  selb  vdd}
-    {s1    pfet_01v8_lvt 10 0.35 selb nfet_01v8_lvt 5   0.15 sel  unit1 top}
-    {d1    pfet_01v8_lvt 2  0.35 sel  nfet_01v8_lvt 1   0.15 selb unit1 bot}
-    {s2    pfet_01v8_lvt 10 0.35 selb nfet_01v8_lvt 5   0.15 sel  unit2 top}
-    {d2    pfet_01v8_lvt 2  0.35 sel  nfet_01v8_lvt 1   0.15 selb unit2 bot}
-    {s3    pfet_01v8_lvt 10 0.35 selb nfet_01v8_lvt 5   0.15 sel  unit3 top}
-    {d3    pfet_01v8_lvt 2  0.35 sel  nfet_01v8_lvt 1   0.15 selb unit3 bot}
+# Columns of one bank, from its switch widths
+proc switch_columns {series_p series_n short_p short_n} {
+    set columns [list \
+        [list inv1 pfet_01v8 1 0.15 rng  nfet_01v8 0.5 0.15 rng  sel  vdd] \
+        [list inv2 pfet_01v8 1 0.15 sel  nfet_01v8 0.5 0.15 sel  selb vdd]]
+    foreach index {1 2 3} {
+        lappend columns \
+            [list s$index pfet_01v8_lvt $series_p 0.35 selb nfet_01v8_lvt $series_n 0.15 sel  unit$index top] \
+            [list d$index pfet_01v8_lvt $short_p  0.35 sel  nfet_01v8_lvt $short_n  0.15 selb unit$index bot]
+    }
+    return $columns
 }
+set int_switches [switch_columns {*}$int_switch_widths]
+set cc_switches  [switch_columns {*}$cc_switch_widths]
 
-proc switch_block {bank x0 y0 bus_east} {
-    global column_step riser_offset pmos_top gate_bus bank_bus switch_columns
+# A vss shield on metal2 runs between each top riser and the unit riser of
+# the next column, and joins the vss bus. An off unit sits at the bank's
+# bottom plate, so whatever it couples into the top net adds to the bank in
+# the 40 kHz range alone.
+proc switch_block {bank x0 y0 bus_east switch_columns} {
+    global column_step riser_offset pmos_top gate_bus bank_bus
     set vdd_y [expr {$y0 + $pmos_top}]
     set east  [expr {$x0 + [llength $switch_columns] * $column_step}]
 
@@ -232,6 +249,12 @@ proc switch_block {bank x0 y0 bus_east} {
                 vwire metal2 $x [expr {$low - 0.19}] [expr {$bus_y + 0.19}] 0.3
                 put_via via2 $x $bus_y
             }
+        }
+        if {$right eq "top"} {
+            set shield_x [expr {$cx + $column_step / 2.0}]
+            vwire metal2 $shield_x [expr {$y0 - 0.19}] [expr {$vdd_y + $bank_bus(unit1) + 0.6}] 0.3
+            put_via via1 $shield_x $y0
+            put_via via2 $shield_x [expr {$vdd_y + $bank_bus(shield)}]
         }
         incr column
     }
@@ -363,13 +386,14 @@ foreach {bank side y0} $bank_rows {
     } else {
         set cc_side   [expr {round($cc_unit * 100) / 100.0}]
         set cc_step   14
-        set cc_y      [expr {$vdd_y + 7}]
+        set cc_y      [expr {$vdd_y + 7.4}]
         set east [dict create bot [expr {$bank_x + $cc_side + 2.0}] top $lead_x($side,top)]
         foreach index {1 2 3} {
             dict set east unit$index [expr {$bank_x + $index * $cc_step + $cc_side / 2.0 + 1.0}]
         }
     }
-    switch_block $bank $bank_x $y0 $east
+    dict set east shield [dict get $east top]
+    switch_block $bank $bank_x $y0 $east [expr {[string match int* $bank] ? $int_switches : $cc_switches}]
 
     # leads to the array
     foreach net {top unit1 unit2 unit3} {

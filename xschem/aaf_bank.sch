@@ -14,7 +14,7 @@ C {devices/iopin.sym} -700 -440 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -700 -400 0 0 {name=p3 lab=rng}
 C {devices/iopin.sym} -700 -360 0 0 {name=p4 lab=bot}
 C {devices/iopin.sym} -700 -320 0 0 {name=p5 lab=top}
-C {devices/code_shown.sym} -760 -200 0 0 {name=HEADER only_toplevel=true place=header value=".subckt aaf_bank vdd vss rng bot top w=10 l=10"}
+C {devices/code_shown.sym} -760 -200 0 0 {name=HEADER only_toplevel=true place=header value=".subckt aaf_bank vdd vss rng bot top w=10 l=10 w_series_n=5 w_series_p=10 w_short_n=1 w_short_p=2"}
 C {devices/code_shown.sym} -760 -120 0 0 {name=TRAILER only_toplevel=true place=end value=".ends aaf_bank"}
 T {The header and trailer write the .subckt line with its parameters,
 since xschem comments out the line of a top-level cell.
@@ -178,14 +178,14 @@ C {devices/lab_pin.sym} 620 10 3 0 {name=l35 sig_type=std_logic lab=vss}
 T {node wire} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -440 0 0 {name=MS1N
 L=0.15
-W=5
+W=\{w_series_n\}
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=\{0.29*w_series_n\}
+pd=\{2*w_series_n+0.58\}
+as=\{0.29*w_series_n\}
+ps=\{2*w_series_n+0.58\}
+nrd=\{0.29/w_series_n\} nrs=\{0.29/w_series_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -198,18 +198,18 @@ N 760 -440 740 -440 {lab=sel}
 C {devices/lab_pin.sym} 740 -440 0 0 {name=l38 sig_type=std_logic lab=sel}
 N 800 -440 820 -440 {lab=vss}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {series gate 5/0.15 with MS1P,
-1.7 kOhm at slow_cold against 3 kOhm} 840 -435 0 0 0.2 0.2 {}
+T {series gate w_series_n/0.15 with MS1P,
+widths per bank from the derivation} 840 -435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -320 0 0 {name=MS1P
 L=0.35
-W=10
+W=\{w_series_p\}
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=\{0.29*w_series_p\}
+pd=\{2*w_series_p+0.58\}
+as=\{0.29*w_series_p\}
+ps=\{2*w_series_p+0.58\}
+nrd=\{0.29/w_series_p\} nrs=\{0.29/w_series_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -222,17 +222,17 @@ N 760 -320 740 -320 {lab=selb}
 C {devices/lab_pin.sym} 740 -320 0 0 {name=l42 sig_type=std_logic lab=selb}
 N 800 -320 820 -320 {lab=vdd}
 C {devices/lab_pin.sym} 820 -320 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {10/0.35, lvt so both halves conduct at vdd/2} 840 -315 0 0 0.2 0.2 {}
+T {w_series_p/0.35, lvt so both halves conduct at vdd/2} 840 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -160 0 0 {name=MD1N
 L=0.15
-W=1
+W=\{w_short_n\}
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=\{0.29*w_short_n\}
+pd=\{2*w_short_n+0.58\}
+as=\{0.29*w_short_n\}
+ps=\{2*w_short_n+0.58\}
+nrd=\{0.29/w_short_n\} nrs=\{0.29/w_short_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -245,17 +245,17 @@ N 760 -160 740 -160 {lab=selb}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l46 sig_type=std_logic lab=selb}
 N 800 -160 820 -160 {lab=vss}
 C {devices/lab_pin.sym} 820 -160 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {shorting gate 1/0.15, empties an off unit} 840 -155 0 0 0.2 0.2 {}
+T {shorting gate w_short_n/0.15, empties an off unit} 840 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -40 0 0 {name=MD1P
 L=0.35
-W=2
+W=\{w_short_p\}
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=\{0.29*w_short_p\}
+pd=\{2*w_short_p+0.58\}
+as=\{0.29*w_short_p\}
+ps=\{2*w_short_p+0.58\}
+nrd=\{0.29/w_short_p\} nrs=\{0.29/w_short_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -268,7 +268,7 @@ N 760 -40 740 -40 {lab=sel}
 C {devices/lab_pin.sym} 740 -40 0 0 {name=l50 sig_type=std_logic lab=sel}
 N 800 -40 820 -40 {lab=vdd}
 C {devices/lab_pin.sym} 820 -40 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {2/0.35, small for low leakage into top} 840 -35 0 0 0.2 0.2 {}
+T {w_short_p/0.35, small for low leakage into top} 840 -35 0 0 0.2 0.2 {}
 T {SWITCHED GROUP 2} 1280 -560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -400 0 0 {name=C2 model=cap_mim_m3_1 W=\{w\} L=\{l\} MF=1 spiceprefix=X}
 N 1320 -430 1320 -450 {lab=unit2}
@@ -296,14 +296,14 @@ N 1320 -10 1320 10 {lab=vss}
 C {devices/lab_pin.sym} 1320 10 3 0 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -440 0 0 {name=MS2N
 L=0.15
-W=5
+W=\{w_series_n\}
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=\{0.29*w_series_n\}
+pd=\{2*w_series_n+0.58\}
+as=\{0.29*w_series_n\}
+ps=\{2*w_series_n+0.58\}
+nrd=\{0.29/w_series_n\} nrs=\{0.29/w_series_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -319,14 +319,14 @@ C {devices/lab_pin.sym} 1520 -440 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {as group 1} 1540 -435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -320 0 0 {name=MS2P
 L=0.35
-W=10
+W=\{w_series_p\}
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=\{0.29*w_series_p\}
+pd=\{2*w_series_p+0.58\}
+as=\{0.29*w_series_p\}
+ps=\{2*w_series_p+0.58\}
+nrd=\{0.29/w_series_p\} nrs=\{0.29/w_series_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -342,14 +342,14 @@ C {devices/lab_pin.sym} 1520 -320 0 1 {name=l65 sig_type=std_logic lab=vdd}
 T {as group 1} 1540 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -160 0 0 {name=MD2N
 L=0.15
-W=1
+W=\{w_short_n\}
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=\{0.29*w_short_n\}
+pd=\{2*w_short_n+0.58\}
+as=\{0.29*w_short_n\}
+ps=\{2*w_short_n+0.58\}
+nrd=\{0.29/w_short_n\} nrs=\{0.29/w_short_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -365,14 +365,14 @@ C {devices/lab_pin.sym} 1520 -160 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {as group 1} 1540 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -40 0 0 {name=MD2P
 L=0.35
-W=2
+W=\{w_short_p\}
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=\{0.29*w_short_p\}
+pd=\{2*w_short_p+0.58\}
+as=\{0.29*w_short_p\}
+ps=\{2*w_short_p+0.58\}
+nrd=\{0.29/w_short_p\} nrs=\{0.29/w_short_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -413,14 +413,14 @@ N 2020 -10 2020 10 {lab=vss}
 C {devices/lab_pin.sym} 2020 10 3 0 {name=l79 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 -440 0 0 {name=MS3N
 L=0.15
-W=5
+W=\{w_series_n\}
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
-nrd=0.058 nrs=0.058
+ad=\{0.29*w_series_n\}
+pd=\{2*w_series_n+0.58\}
+as=\{0.29*w_series_n\}
+ps=\{2*w_series_n+0.58\}
+nrd=\{0.29/w_series_n\} nrs=\{0.29/w_series_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -436,14 +436,14 @@ C {devices/lab_pin.sym} 2220 -440 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {as group 1} 2240 -435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -320 0 0 {name=MS3P
 L=0.35
-W=10
+W=\{w_series_p\}
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
-nrd=0.029 nrs=0.029
+ad=\{0.29*w_series_p\}
+pd=\{2*w_series_p+0.58\}
+as=\{0.29*w_series_p\}
+ps=\{2*w_series_p+0.58\}
+nrd=\{0.29/w_series_p\} nrs=\{0.29/w_series_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -459,14 +459,14 @@ C {devices/lab_pin.sym} 2220 -320 0 1 {name=l87 sig_type=std_logic lab=vdd}
 T {as group 1} 2240 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 -160 0 0 {name=MD3N
 L=0.15
-W=1
+W=\{w_short_n\}
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=\{0.29*w_short_n\}
+pd=\{2*w_short_n+0.58\}
+as=\{0.29*w_short_n\}
+ps=\{2*w_short_n+0.58\}
+nrd=\{0.29/w_short_n\} nrs=\{0.29/w_short_n\}
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -482,14 +482,14 @@ C {devices/lab_pin.sym} 2220 -160 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {as group 1} 2240 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -40 0 0 {name=MD3P
 L=0.35
-W=2
+W=\{w_short_p\}
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=\{0.29*w_short_p\}
+pd=\{2*w_short_p+0.58\}
+as=\{0.29*w_short_p\}
+ps=\{2*w_short_p+0.58\}
+nrd=\{0.29/w_short_p\} nrs=\{0.29/w_short_p\}
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X

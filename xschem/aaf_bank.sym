@@ -5,8 +5,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname w=@w l=@l"
-template="name=x1 w=10 l=10"
+format="@name @pinlist @symname w=@w l=@l w_series_n=@w_series_n w_series_p=@w_series_p w_short_n=@w_short_n w_short_p=@w_short_p"
+template="name=x1 w=10 l=10 w_series_n=5 w_series_p=10 w_short_n=1 w_short_p=2"
 }
 V {}
 S {}
