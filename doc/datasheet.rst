@@ -372,8 +372,12 @@ The offset over the 30 mismatch samples is shown below.
 5. Mode changes and ready timing
 ================================
 
-Power-down opens the bias tree and discharges every capacitor group, so the
-filter restarts from zero on release. A range change connects or removes
+Power-down turns off the bias tree and the three op-amps, and leaves the
+capacitor groups connected. With the op-amps off, the resistor network
+holds each state at its DC point for the applied input, and the filter
+settles from there on release. With 0.5 V in at tt this point is -74 mV
+on y1, -85 mV on y2 and +29 mV at the output (model bench at tt, held state
+of the transistor filter with INT1 extracted). A range change connects or removes
 uncharged groups. Going to the 10 kHz range leaves each state at a quarter
 of its value, and the slowest pole pair (-0.315 +- j1.050 times the edge
 frequency) then sets the settling. The analog path settles on its own, and
@@ -551,13 +555,24 @@ run at commit 285df69 ended ``SIGNOFF PASS`` with zero DRC errors, a
 matched LVS, 151,673 um2 and a worst differential loop margin of 75.6 deg
 on the extraction.
 
-The extraction adds wiring between the output-side metal3 and the
-virtual-ground leads, so the drawn INT1's coupling ratio Cc13/C0 differs by
-3.8% to 4.9% between the ranges, against 0.02% for the schematic INT3
-(model bench readings over the five corners, ``signoff sim
-signoff/aaf.toml model`` at commit 0726e9d, INT1 extracted). Every
-row is still met, and the leads are listed for rerouting in
-``signoff/pending``.
+Magic's extraction counts the metal4 lead over each MIM's bottom plate as
+capacitance between the plates, 65.4 fF per 27.24 um integrating unit
+(4.4%) and 10.5 fF per 10.54 um Cc13 unit (4.6%), read from a lone unit of
+each size. In silicon the top plate shields it. Every extracted
+capacitance quoted for INT1 includes this term, so its MIMs are simulated
+about 4.4% high in both ranges alike. The ratios hold, and INT1's
+unity-gain frequency reads about 4% low.
+
+The coupling banks have switches sized for their own units, and a vss
+strip runs between each top riser and the next unit riser. In place, the
+drawn Cc13 is 968.8 fF in the 10 kHz range and 243.6 fF in the 40 kHz
+range at tt, a step within 0.57% of 4:1, and within 0.66% at every corner
+(``signoff sim signoff/aaf.toml model`` at each corner at commit 37406e1,
+INT1 extracted). The model_coupling_step row holds it within 1%. The
+op-amp's leads still end about 190 um from the virtual-ground leads and
+300 um from the output leads, and aaf_top joins them with ideal nodes.
+They are redrawn with the op-amp cell of INT2 and INT3, and the item
+stands in ``signoff/pending``.
 
 .. image:: aaf_int1_layout.png
 

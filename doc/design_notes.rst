@@ -149,20 +149,19 @@ extracted. The estimates are now 25 aF/um2 in the banks and on the Miller
 capacitors, the value that the extraction gives, and the op-amp was
 compensated again (1.9).
 
-1.11 Start-up aid no longer needed
-----------------------------------
+1.11 Start-up aid judged unneeded from a state that cannot hold
+-----------------------------------------------------------------
 
-The start-up aid was added because the all-low state held itself in the
-first op-amp. With the CMFB on unit ratios, a load carries only what its
-diode carries, so with every output at vss the loads turn off and the drive
-nodes are no longer held at vdd. With the aid tied off by the planted
-patch, the startup bench at all five corners settles within 2.3 us, the
-latch bench, which starts from every output at vss and every drive node at
-vdd, recovers within 2.9 us at slow_cold and within 2 us at three
-crossings, and an operating point steered to the all-low state converges
-to vcm. The aid stays in the cell, off in normal operation, and the
-planted fault that ties it off is no longer caught (listed in
-signoff/pending).
+With the CMFB on unit ratios the start-up aid was once judged unneeded,
+because the latch bench recovered within 2.9 us with the aid tied off. That
+bench left every Miller node and INT1's drive nodes at 0 V. The nulling
+transistor then joined each drive node to a discharged 2.7 pF Miller
+capacitor, pulled it down and started the second stage by accident. In the
+state that holds itself, each Miller node sits at its drive level, and from
+there the op-amp without its aid stays latched at slow_cold. The aid is
+needed and stays in every op-amp. The latch case now starts from the held
+state (4.10), and the planted fault that ties the aid off is caught by the
+startup_latch row.
 
 2. Derivation
 =============
@@ -247,6 +246,40 @@ used the parameter. ``tran.sp`` now writes its source level with
 its first column. The op-point files now carry copies named ``op_*``, and
 the reader ignores that column.
 
+4.8 Initial conditions on the extracted INT1
+--------------------------------------------
+
+The first latch bench set ``.ic`` on the drive nodes of all three op-amps.
+In the five-corner run at commit b2b19cb INT1 was its flat extraction, so
+``xdut.xint1.xota.drivep`` did not exist and every run stopped with an
+``.ic`` syntax error. The extraction keeps the schematic's inner names
+joined by an underscore, so the bench now reaches INT1's drive and Miller
+nodes as ``xdut.xint1.xota_drivep`` and its siblings, without uic.
+
+4.9 LVS reference beside the simulated leaves
+---------------------------------------------
+
+INT1's LVS reference holds aaf_bank with its unit size written in, which
+shadows the parameterised aaf_bank that the int1_loop bench needs for the
+Cc31 bank. ``signoff sim --schematic`` on ``signoff/aaf_int1.toml`` fails
+for this reason. Ordinary runs use the extraction and are not affected.
+
+4.10 Latch case from a state the circuit cannot hold
+----------------------------------------------------
+
+The latch case set the outputs to vss and the drive nodes of INT2 and INT3
+to vdd, but left their Miller nodes at 0 V (1.11). The bench now sets every
+Miller node to its drive level in all three op-amps. INT2 and INT3 hold
+their drive nodes at vdd. INT1's input pair sees the input's common mode,
+and with its aid tied off its drive node settles 0.76 V below vdd at
+slow_cold, where the all-low state holds. At tt and at the fast corners
+that state does not hold even without the aid, and INT1 starts from the
+same level with every node consistent. Without uic the operating point is
+solved with the set nodes held, so the virtual grounds, CMFB and bias
+start at their own levels. The bench writes each set level to a file, and
+its post script fails unless every set node starts within a few mV of its
+level, so an ``.ic`` that ngspice drops cannot pass unseen.
+
 5. Layout
 =========
 
@@ -309,22 +342,35 @@ Two risers of different nets on one metal3 track merged without a DRC
 error, a silent short that LVS found, so each net from the lower row has
 its own track.
 
-4.8 Initial conditions on the extracted INT1
---------------------------------------------
+5.9 Cc13 switches sized for the integrating groups
+--------------------------------------------------
 
-The first latch bench set ``.ic`` on the drive nodes of all three op-amps.
-In the five-corner run at commit b2b19cb INT1 was its flat extraction, so
-``xdut.xint1.xota.drivep`` did not exist and every run stopped with an
-``.ic`` syntax error. The bench now sets the drive nodes of INT2 and INT3
-only, and INT1's start at 0 V with the rest of the filter.
+The Cc13 banks of the drawn INT1 reused the switch columns of the 6 pF
+integrating groups (series gates 5/10 um), and each unit riser ran 1.2 um
+from the top riser. Each off unit then coupled 4 to 4.5 fF into the
+virtual ground, which adds to Cc13 in the 40 kHz range only, and the
+in-place Cc13 was 971.1 fF against four times 254.7 fF (a step of 3.812,
+4.7% short of 4:1) in the model bench at tt. The coupling-step row took
+its figure from a lone schematic bank and read 0.0036%.
 
-4.9 LVS reference beside the simulated leaves
----------------------------------------------
+The row now takes the in-place steps of Cc13 in the drawn INT1 and of Cc31
+in INT3. The coupling banks have their own switch widths, which the
+derivation writes into the bank parameters: series gates of 1/2 um for
+Cc13's 228 fF units and 2/4 um for Cc31's 437 fF units, which settle a
+unit in about 3 ns at slow_cold. A 0.3 um vss strip on metal2 runs between
+each top riser and the next unit riser. Each off unit now couples 1.3 fF
+into the virtual ground, and the step is within 0.50% to 0.66% of 4:1 over
+the five corners (``signoff sim signoff/aaf.toml model`` at each corner at
+commit 37406e1, INT1 extracted). Cc31's step in the schematic INT3 is
+within 0.02%.
 
-INT1's LVS reference holds aaf_bank with its unit size written in, which
-shadows the parameterised aaf_bank that the int1_loop bench needs for the
-Cc31 bank. ``signoff sim --schematic`` on ``signoff/aaf_int1.toml`` fails
-for this reason. Ordinary runs use the extraction and are not affected.
+The plan budgets the range switches at 3 kOhm at slow_cold, a figure set
+for the 6 pF groups from a phase of at most 2 mrad per integrator. The
+Cc13 series gate is 12.3 kOhm and Cc31's 6.1 kOhm at slow_cold, but on
+their small units the time constant is 2.8 ns, which is 0.18 mrad at the
+10 kHz edge on the switched part of Cc13 (the 40 kHz range has no switch
+in the coupling path). This is below the integrating groups' own
+0.59 mrad, so the phase budget holds.
 
 6. Model
 ========
@@ -346,11 +392,10 @@ the main path driven and then with the coupling port driven, and the
 errors fell to 0.04 dB and 0.02 dB at tt (``signoff sim signoff/aaf.toml
 model --corner tt``, INT1 extracted).
 
-The same readings show that the drawn INT1's coupling ratio Cc13/C0 differs
-by 4.3% between the ranges, against 0.01% for INT3, which is a schematic.
-The model takes the extracted values, so its agreement holds. The wiring is
-listed as open in ``signoff/pending``, and the coupling-step row holds each
-coupling bank's own 4:1 step, which the planted coupling fault breaks.
+The same readings showed that the drawn INT1's coupling ratio Cc13/C0
+differed by 4.3% between the ranges, against 0.01% for INT3, which is a
+schematic. The coupling-step row then held each bank's 4:1 step as a lone
+schematic cell, so it could not see this (5.9).
 
 6.2 A counter lost after a loop exit
 ------------------------------------
@@ -369,6 +414,49 @@ had already built it, and CI never does. A skipped check hides a missing
 part, so the tests now fail without the runner, and ``make test`` builds it
 first. The next CI run (commit 63813bb) ran all 322 tests.
 
+6.4 Metal4 over each MIM counted as plate capacitance
+-----------------------------------------------------
+
+Magic's extraction of a lone 27.24 um MIM unit, with the layout's own
+settings, gives 65.4 fF between its plates beyond the device (10.5 fF for a
+10.54 um Cc13 unit), from the
+metal4 lead over the metal3 bottom plate inside the capacitor. In silicon
+the top plate shields it. Every MIM of the drawn INT1 is therefore
+simulated about 4.4% high, in both ranges alike, so the ratios hold and
+INT1's unity-gain frequency reads about 4% low. Of the 0.31 pF once
+quoted as wiring on INT1's C0 in the 40 kHz range, 0.26 pF is this term,
+and the wiring proper is about 50 fF. The extraction is used as it stands,
+which errs on the slow side, and the datasheet quotes the term wherever it
+quotes an extracted capacitance.
+
+6.5 A model without offset, noise or limits
+-------------------------------------------
+
+The first model took each op-amp's offset from a nominal run, about
+1e-13 V, against 0.14 to 4.73 mV on transistors in the mismatch samples,
+and it had no noise and no output limit. A chip simulation with it saw an
+ideal filter. The model bench now measures each integrator's input offset
+in the filter's own operating point, each integrator's input-referred
+noise from a ``.noise`` run of its block and each op-amp's output swing at
+the corner. The model adds the noise from a seeded generator
+(``+aaf_seed=N``, off with ``+aaf_noise=0``) and clips each output at the
+swing. A mismatch sample's offsets are written to its own parameter file,
+and the model_offset row compares the model's output offset with the
+transistor filter's in the same sample.
+
+6.6 Power-down that discharged the model
+----------------------------------------
+
+The first model set every state to zero in power-down. The transistor
+filter does not do this: with the op-amps off, each output sits at the
+resistor network's DC point for the applied input (y1 -74 mV, y2 -85 mV
+and the output +29 mV with 0.5 V in at tt), and the release starts from
+there. The model's release settled about 10% early (440 us against 485 us
+at fast_hot_rc_slow). The model bench now measures the held state as a gain
+from the input to each state in power-down, the model holds that state,
+and the model_release row compares its settling after release with the
+transistors' at every corner.
+
 7. Ready logic
 ==============
 
@@ -383,3 +471,17 @@ the watch compared the output with the new range's reference before the
 clear had reached ready, and the wait for ready saw the old high value and
 returned at once. The watch now runs a quarter nanosecond off every event,
 and each wait for ready starts 1 ns after its event.
+
+7.2 Ready delays checked at two corners only
+--------------------------------------------
+
+The ready bench ran the model with the tt and slow_cold parameter files,
+while the worst transistor settling after pd release, 485 us of the 600 us
+delay, comes at fast_hot_rc_slow. A count of 450 would have passed the
+bench. The ready_delay rows also allowed settling up to the delay itself,
+so the 20% margin was written down but never held. The model bench now
+writes a parameter file at each of the five corners, which is committed
+with a row that fails when a file no longer matches the bench's figures.
+The ready bench runs every corner's file, and the ready_delay rows hold
+each settling below the delay divided by 1.2. A transistor case raises rng
+to the 40 kHz range under a 1 kHz tone, with its own row.

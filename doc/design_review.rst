@@ -326,3 +326,123 @@ or misstated results. They are listed in the following table.
        statement of the ready delay's basis.
      - reading
      - yes
+
+5. Review of the drawn and modelled filter
+==========================================
+
+The filter with INT1 drawn, the model and the ready logic was reviewed by
+simulation at the five corners. The following table keeps its findings,
+numbered as in the review. The figures in the failing cases come from
+``signoff sim`` runs of the named bench at the commit before the repairs.
+The column "now" gives the state after the repairs, with figures from the
+run named in section 4 of the Vetleap README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 17
+     - The latch bench left every Miller node and INT1's drive nodes at
+       0 V, a state that the circuit cannot hold. The nulling transistor
+       pulled each drive node onto its discharged Miller capacitor and
+       started the second stage by accident. Started from the held state
+       with the aid tied off (schematic INT1, slow_cold, 40 kHz range),
+       every output stayed at 0 V for 100 us. With the aid tied off in
+       INT2 and INT3 only, as the schematic patch made it, INT1's aid
+       restarted the filter in 44 us, inside the 50 us row.
+     - serious
+     - The latch case starts from the held state in all three op-amps,
+       with the Miller nodes at the drive level, and reaches INT1's nets
+       by their extracted names. Its post script fails unless every node
+       set by ``.ic`` starts at its level. The aid fault ties the aid off
+       in the schematic and in the layout script of INT1.
+     - startup_latch at every corner, and the planted fault that ties
+       the aid off (startup_latch)
+     - yes. With the aid tied off in the schematic and in the layout
+       script, the latch case at slow_cold stays latched for its 100 us,
+       against 1.86 us with the aid (``signoff sim signoff/aaf.toml
+       latch --corner slow_cold`` at commit 226a9ef, INT1 extracted).
+   * - 18
+     - model_coupling_step read 0.0036% from a lone schematic coupling
+       bank. In INT1's extraction the 10 kHz Cc13 was 970.4 fF against
+       four times 254.6 fF in the 40 kHz range (4.7%), because the Cc13
+       units reused switches sized for the 6 pF groups and their risers
+       ran 1.2 um from the top riser. No row held the in-place figure.
+     - serious
+     - The row takes the in-place steps of Cc13 in the drawn INT1 and of
+       Cc31 in INT3. The Cc13 switches are sized for their 228 fF units
+       with a vss shield between each top riser and its neighbouring unit
+       riser, and the Cc31 switches for their 437 fF units.
+     - model_coupling_step at every corner, and the planted coupling
+       unit fault (atten_10k and model_coupling_step)
+     - yes. The step is within 0.50% to 0.66% of 4:1 over the five
+       corners (``signoff sim signoff/aaf.toml model`` at commit
+       37406e1, INT1 extracted).
+   * - 19
+     - Magic counts the metal4 over each MIM as capacitance between its
+       plates (65 fF per 27 um unit, about 4.4%), which the top plate
+       shields in silicon. Of the 0.31 pF that was called wiring on INT1's
+       C0 in the 40 kHz range, 0.26 pF is this term.
+     - medium
+     - The term is stated wherever an extracted capacitance is quoted and
+       kept apart from wiring. Ratios hold because it scales with area.
+     - reading
+     - yes. Section 7 of the datasheet and design note 6.4.
+   * - 20
+     - INT1's op-amp ports sit about 190 um from its virtual-ground leads
+       and 300 um from its output leads, and aaf_top joins them with
+       ideal nodes, so about 200 um of virtual-ground wiring is in no
+       layout and no extraction.
+     - medium
+     - The op-amp's leads end beside the virtual-ground and output leads
+       inside the cell, so each join above is one via.
+     - LVS and extraction of the redrawn INT1
+     - open. The leads are redrawn with the op-amp cell of the drawn
+       INT2 and INT3.
+   * - 21
+     - The model's offsets were about 1e-13 V, it had no noise and no
+       output limit, and power-down set every state to zero, although the
+       transistor states hold the resistor network's DC point for the
+       applied input (y1 -74 mV, y2 -85 mV, output +29 mV with 0.5 V in at
+       tt). Its pd release settled about 10% early (440 us against 485 us
+       at fast_hot_rc_slow).
+     - serious
+     - Offsets per integrator from block runs with mismatch, output
+       limits from the op-amp's swing, input-referred noise from
+       ``.noise`` of each block, and a power-down that holds the passive
+       network's DC point. The datasheet says what the model leaves out.
+     - model_offset in mismatch samples at tt, model_release and
+       model_params_current at every corner, and the model's tests
+     - yes. Section 6 of the datasheet gives the figures and what
+       the model leaves out.
+   * - 22
+     - ctrl_bench ran the model at the tt and slow_cold parameter files
+       only, never compared with what the model bench measures. The worst
+       settling, 485 us at fast_hot_rc_slow, never reached it, so a
+       count of 450 would have passed. The rows allowed settling up to
+       the delay itself, and no transistor bench raised rng.
+     - medium
+     - Parameter files at all five corners, with a row that fails when a
+       committed file differs from the bench's own measurement. The ready
+       bench runs every corner's file. The delay rows hold the settling
+       below the delay divided by 1.2, and the startup bench raises rng
+       under a tone.
+     - ready_delay_pd_10k, ready_delay_pd_40k, ready_delay_range
+       and ready_delay_range_40k at every corner, model_params_current,
+       and logic_bench on every corner's file
+     - READY_NOW
+   * - 23
+     - At slow_cold_rc_fast the 40 kHz edge is 38.8% high, and 160 kHz,
+       which a converter at 200 kS/s folds onto the 40 kHz edge, is
+       attenuated by only 38.6 dB. Shape and ratio hold.
+     - medium
+     - The trim DAC of section 9 of the Vetleap AAF architecture.
+     - the trim bench and its rows
+     - open. The trim DAC is not built yet, and the untrimmed edge is a
+       stretch row listed in ``signoff/pending``.
