@@ -425,6 +425,71 @@ def swing_params(figures, k):
     return {f"y_max_{k}": high, f"y_min_{k}": low}
 
 
+# ---------------------------------------------------------------- offset spread
+# Thirty op-amps in unity feedback, three on each of ten bias blocks, with
+# the kit's mismatch switched on in a copy of the corner's header. Every
+# instance draws its own mismatch, so their offsets give the spread from
+# which the model draws offsets of its own. The array holds the schematic
+# op-amp, which INT1's drawn one matches device for device.
+
+SPREAD_BIASES = 10
+MISMATCH_SWITCH = re.compile(r"^(\s*\.param\s+mc_mm_switch\s*=\s*)0\b", re.IGNORECASE | re.MULTILINE)
+
+
+def spread_header(header, folder):
+    text = Path(header).read_text()
+    if not MISMATCH_SWITCH.search(text):
+        raise MeasureError(f"{header}: no mismatch switch set to 0")
+    path = folder / "spread_header.spice"
+    path.write_text(MISMATCH_SWITCH.sub(r"\g<1>1", text))
+    return path
+
+
+def spread_tags():
+    return [f"{bias}_{k}" for bias in range(SPREAD_BIASES) for k in INTEGRATORS]
+
+
+def spread_body():
+    lines = [
+        ".param vcm_level = {vdd/2}",
+        "vsup  vdd 0 {vdd}",
+        "vcmx  vcm 0 {vcm_level}",
+        "vpd   pd 0 0",
+    ]
+    for bias in range(SPREAD_BIASES):
+        lines += [f"iib{bias} vdd ibias{bias} 2u",
+                  f"xbias{bias} vdd 0 ibias{bias} pd ib{bias}_1 ib{bias}_2 ib{bias}_3 aaf_bias"]
+
+    # Each output drives the opposite input, which closes the loop
+    for tag in spread_tags():
+        lines += [f"xota{tag} vdd 0 ib{tag} pd vcm on{tag} op{tag} op{tag} on{tag} op{tag} on{tag} aaf_ota",
+                  f".nodeset v(op{tag})={{vcm_level}} v(on{tag})={{vcm_level}}"]
+    lines += [".control", "set num_threads=1", "op"]
+    for tag in spread_tags():
+        lines += [f"let spread_{tag} = v(on{tag}) - v(op{tag})",
+                  f"let spread_cm_{tag} = (v(op{tag}) + v(on{tag})) / 2 - v(vcm)",
+                  f'echo "spread_{tag} = $&spread_{tag}"',
+                  f'echo "spread_cm_{tag} = $&spread_cm_{tag}"']
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def spread_params(figures):
+    """The offset spread over the array, in V, refusing a latched op-amp and
+    a run in which mismatch did not act."""
+    offsets = []
+    for tag in spread_tags():
+        offset, common = need(figures, [f"spread_{tag}", f"spread_cm_{tag}"], "offset spread")
+        if abs(common) > OUTPUT_LIMIT or abs(offset) > OUTPUT_LIMIT:
+            raise MeasureError(f"offset spread: op-amp {tag} sits at {1e3 * offset:.2f} mV differential "
+                               f"and {1e3 * common:.1f} mV common mode")
+        offsets.append(offset)
+    sigma = float(np.std(offsets, ddof=1))
+    if sigma < 1e-6:
+        raise MeasureError(f"offset spread: {1e6 * sigma:.3g} uV over {len(offsets)} op-amps, mismatch did not act")
+    return {"vos_sigma": sigma}
+
+
 # ---------------------------------------------------------------- whole filter
 # The operating point and response in both ranges, then the startup bench's
 # power-down release: 0.5 V held at the input, pd high from the operating
@@ -824,10 +889,16 @@ def bench():
     if not sample:
         records = {name: release_record(folder, name) for name in RANGE_NAMES}
         params.update(hold_params(records))
+        spread = run_spice(folder, "spread", deck_text(
+            f"Vetleap model bench offset spread at {corner}", spread_body(), spread_header(header, folder),
+            netlist, []))
+        params.update(spread_params(spread))
     else:
-        # No release run in a sample, so the corner's held state stands in
+        # No release or spread run in a sample, so the corner's held state
+        # and spread stand in
         committed = read_params_file(PARAMS_DIR / f"{corner}.txt")
-        params.update({key: value for key, value in committed.items() if key.startswith("hold_")})
+        params.update({key: value for key, value in committed.items()
+                       if key.startswith("hold_") or key == "vos_sigma"})
 
     params_path = folder / "aaf_model_params.txt"
     write_params(params_path, params, corner)
@@ -859,6 +930,8 @@ def bench():
                 for name, f in sweep if name == range_name]
         (folder / f"model_vs_transistors_{range_name}.dat").write_text(
             "freq_hz model_db transistor_db\n" + "\n".join(rows) + "\n")
+    if not sample:
+        report["vos_sigma_mv"] = 1e3 * params["vos_sigma"]
     for k in INTEGRATORS:
         report[f"gbw_{k}_40k_mhz"] = params[f"gbw_{k}_40k"] / 1e6
         report[f"a0_{k}_db"] = 20 * math.log10(params[f"a0_{k}_10k"])

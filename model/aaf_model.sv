@@ -39,6 +39,7 @@ module aaf_model #(
     real a0      [3][2];            // op-amp gain at DC with its real load
     real gbw     [3][2];            // op-amp gain-bandwidth, Hz
     real vos     [3];               // op-amp input offset
+    real vos_sigma;                 // spread of that offset over mismatch
     real noise   [3][2];            // white noise at the main input, V/rtHz
     real y_max   [3];               // output limits
     real y_min   [3];
@@ -88,6 +89,7 @@ module aaf_model #(
             "vos_1":      vos[0]     = value;
             "vos_2":      vos[1]     = value;
             "vos_3":      vos[2]     = value;
+            "vos_sigma":  vos_sigma  = value;
             "noise_1_10k": noise[0][0] = value;
             "noise_1_40k": noise[0][1] = value;
             "noise_2_10k": noise[1][0] = value;
@@ -116,7 +118,7 @@ module aaf_model #(
         endcase
     endfunction
 
-    localparam int PARAM_COUNT = 63;
+    localparam int PARAM_COUNT = 64;
 
     task automatic load_params();
         int    file;
@@ -151,31 +153,104 @@ module aaf_model #(
         for (int k = 0; k < 3; k++)
             if (y_max[k] <= 0.0 || y_min[k] >= 0.0)
                 $fatal(1, "aaf_model: %s: output limits of op-amp %0d do not span zero", path, k + 1);
+        if (vos_sigma < 0.0)
+            $fatal(1, "aaf_model: %s: negative offset spread", path);
     endtask
 
     // ---------------------------------------------------------------- run-time options
-    // +aaf_noise=0     no noise (default on)
-    // +aaf_seed=N      noise seed (default 1, the same in every instance)
-    // +aaf_vosK_mv=X   input offset of op-amp K (1 to 3) in mV, in place of
-    //                  the file's vos_K, for example a mismatch sample's
+    // +aaf_noise=0        no noise (default on)
+    // +aaf_seed=N         noise seed, and each op-amp's offset drawn from
+    //                     vos_sigma in place of the file's vos_K
+    // +aaf_vosK_sigma=X   offset of op-amp K (1 to 3) at X times vos_sigma
+    // +aaf_vosK_mv=X      offset of op-amp K in mV, for example a mismatch
+    //                     sample's
+    // Later lines of this list override earlier ones.
 
     bit              noise_on;
     longint unsigned noise_state;
 
+    // A plusarg that is present must read as a number, so a typing slip
+    // stops the run in place of falling back to the file's value. The text
+    // is checked by hand, because $sscanf under Verilator takes a leading
+    // number and ignores the rest.
+    function automatic bit is_number(string text, bit whole);
+        int  at;
+        int  digits;
+        bit  point;
+
+        at     = 0;
+        digits = 0;
+        point  = 1'b0;
+        if (at < text.len() && (text[at] == "+" || text[at] == "-"))
+            at++;
+        for (; at < text.len(); at++) begin
+            if (text[at] >= "0" && text[at] <= "9")
+                digits++;
+            else if (text[at] == "." && !point && !whole)
+                point = 1'b1;
+            else
+                break;
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (at < text.len() && !whole && (text[at] == "e" || text[at] == "E")) begin
+            at++;
+            if (at < text.len() && (text[at] == "+" || text[at] == "-"))
+                at++;
+            digits = 0;
+            for (; at < text.len() && text[at] >= "0" && text[at] <= "9"; at++)
+                digits++;
+            if (digits == 0)
+                return 1'b0;
+        end
+        return at == text.len();
+    endfunction
+
+    function automatic bit option_real(string name, output real value);
+        string text;
+
+        if (!$value$plusargs({name, "=%s"}, text))
+            return 1'b0;
+        if (!is_number(text, 1'b0))
+            $fatal(1, "aaf_model: +%s=%s is not a number", name, text);
+        void'($sscanf(text, "%f", value));
+        return 1'b1;
+    endfunction
+
+    function automatic bit option_int(string name, output longint value);
+        string text;
+
+        if (!$value$plusargs({name, "=%s"}, text))
+            return 1'b0;
+        if (!is_number(text, 1'b1))
+            $fatal(1, "aaf_model: +%s=%s is not a whole number", name, text);
+        void'($sscanf(text, "%d", value));
+        return 1'b1;
+    endfunction
+
     task automatic load_options();
-        int     flag;
+        longint flag;
         longint seed;
-        real    offset_mv;
+        real    value;
+        bit     drawn;
 
         noise_on = 1'b1;
-        if ($value$plusargs("aaf_noise=%d", flag))
+        if (option_int("aaf_noise", flag))
             noise_on = (flag != 0);
-        seed = 1;
-        void'($value$plusargs("aaf_seed=%d", seed));
+        seed  = 1;
+        drawn = option_int("aaf_seed", seed);
         noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
-        if ($value$plusargs("aaf_vos1_mv=%f", offset_mv)) vos[0] = 1e-3 * offset_mv;
-        if ($value$plusargs("aaf_vos2_mv=%f", offset_mv)) vos[1] = 1e-3 * offset_mv;
-        if ($value$plusargs("aaf_vos3_mv=%f", offset_mv)) vos[2] = 1e-3 * offset_mv;
+
+        if (drawn)
+            for (int k = 0; k < 3; k++)
+                vos[k] = vos_sigma * gaussian();
+        for (int k = 0; k < 3; k++) begin
+            if (option_real($sformatf("aaf_vos%0d_sigma", k + 1), value))
+                vos[k] = value * vos_sigma;
+            if (option_real($sformatf("aaf_vos%0d_mv", k + 1), value))
+                vos[k] = 1e-3 * value;
+        end
+        $display("aaf_model: offsets %.6f %.6f %.6f mV", 1e3 * vos[0], 1e3 * vos[1], 1e3 * vos[2]);
     endtask
 
     // ---------------------------------------------------------------- noise source
@@ -189,8 +264,15 @@ module aaf_model #(
         return (real'((noise_state * 64'h2545F4914F6CDD1D) >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
+    // Both draws are taken in order ahead of the formula, since C++ leaves
+    // the order of two calls in one expression open.
     function automatic real gaussian();
-        return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
+        real radius;
+        real angle;
+
+        radius = uniform();
+        angle  = uniform();
+        return $sqrt(-2.0 * $ln(radius)) * $cos(2.0 * 3.141592653589793 * angle);
     endfunction
 
     // ---------------------------------------------------------------- state equations

@@ -373,6 +373,100 @@ def test_offset_plusargs_replace_the_file(tmp_path, tone_binary):
     assert abs(expected) > 1e-3
 
 
+# ---------------------------------------------------------------- offsets chosen at run time
+# The model's generator written again, so that a seed's draw is known
+
+MASK = (1 << 64) - 1
+
+
+def drawn_offsets(seed, sigma):
+    state = (0x9E3779B97F4A7C15 ^ seed) & MASK
+
+    def uniform():
+        nonlocal state
+        state ^= state >> 12
+        state ^= (state << 25) & MASK
+        state ^= state >> 27
+        return (float(((state * 0x2545F4914F6CDD1D) & MASK) >> 11) + 0.5) / 2.0 ** 53
+
+    offsets = []
+    for _ in range(3):
+        radius, angle = uniform(), uniform()
+        offsets.append(sigma * math.sqrt(-2.0 * math.log(radius)) * math.cos(2.0 * math.pi * angle))
+    return offsets
+
+
+def run_offsets(tmp_path, tone_binary, params_path, *options):
+    """Offsets that the model reports in mV, and its output level by range."""
+    (tmp_path / "tones.txt").write_text("0 1000\n")
+    result = subprocess.run([str(tone_binary), f"+aaf_params={params_path}", "+tones=tones.txt",
+                             "+out=gains.txt", "+offset=offset.txt", "+aaf_noise=0", *options],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("aaf_model: offsets")]
+    assert len(lines) == 1
+    reported = [float(word) for word in lines[0].split()[2:5]]
+    return reported, model.read_model_offsets(tmp_path / "offset.txt")
+
+
+@pytest.mark.parametrize("seed", [5, -3])
+def test_seed_draws_offsets_from_the_spread(tmp_path, tone_binary, seed):
+    params = read_params(PARAMS)
+    reported, levels = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed}")
+    expected = drawn_offsets(seed, params["vos_sigma"])
+    assert reported == pytest.approx([1e3 * value for value in expected], abs=2e-6)
+    output = reference_output(params, 0.0, "40k", vos=expected).real
+    assert levels["40k"] == pytest.approx(output, rel=1e-3)
+
+    again, _ = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed}")
+    other, _ = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed + 1}")
+    assert again == reported and other != reported
+
+
+def test_without_a_seed_the_file_offsets_stand(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    params.update({"vos_1": 1.25e-3, "vos_2": -0.5e-3, "vos_3": 0.0})
+    path = write_case(tmp_path / "offsets.txt", params)
+    reported, _ = run_offsets(tmp_path, tone_binary, path)
+    assert reported == pytest.approx([1.25, -0.5, 0.0], abs=1e-9)
+
+
+def test_sigma_and_millivolt_plusargs_known_answer(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    sigma = params["vos_sigma"]
+    reported, levels = run_offsets(tmp_path, tone_binary, PARAMS, "+aaf_vos2_sigma=-2", "+aaf_vos3_mv=-0.75")
+    assert reported == pytest.approx([1e3 * params["vos_1"], -2e3 * sigma, -0.75], abs=2e-6)
+    output = reference_output(params, 0.0, "10k", vos=[params["vos_1"], -2 * sigma, -0.75e-3]).real
+    assert abs(output) > 1e-3
+    assert levels["10k"] == pytest.approx(output, rel=1e-3)
+
+
+def test_later_offset_options_override_earlier_ones(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    drawn = drawn_offsets(9, params["vos_sigma"])
+    reported, _ = run_offsets(tmp_path, tone_binary, PARAMS, "+aaf_seed=9", "+aaf_vos1_sigma=3",
+                              "+aaf_vos1_mv=-0.2", "+aaf_vos2_sigma=3")
+    assert reported == pytest.approx([-0.2, 3e3 * params["vos_sigma"], 1e3 * drawn[2]], abs=2e-6)
+
+
+@pytest.mark.parametrize("option", ["+aaf_seed=abc", "+aaf_seed=5x", "+aaf_seed=2.5", "+aaf_vos1_mv=1.2.3",
+                                    "+aaf_vos2_mv=", "+aaf_vos3_sigma=e3", "+aaf_noise=off"])
+def test_garbled_plusargs_stop_the_model(tmp_path, tone_binary, option):
+    (tmp_path / "tones.txt").write_text("0 1000\n")
+    result = subprocess.run([str(tone_binary), f"+aaf_params={PARAMS}", "+tones=tones.txt", "+out=gains.txt",
+                             option], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert option.split("=")[0].lstrip("+") in result.stdout + result.stderr
+
+
+def test_model_refuses_a_negative_spread(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    params["vos_sigma"] = -params["vos_sigma"]
+    path = write_case(tmp_path / "spread.txt", params)
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, path, [("10k", 1e3)])
+
+
 def test_release_starts_from_the_held_state(tmp_path, tone_binary):
     params = read_params(PARAMS)
     firsts = []
@@ -450,6 +544,63 @@ def test_model_noise_is_seeded_and_switches_off(tmp_path):
     assert not np.allclose(first, other)
     assert np.std(first) > 10e-6
     assert np.std(quiet) < 1e-8
+
+
+# ---------------------------------------------------------------- offset spread
+
+def spread_figures(offsets, common=0.5e-3):
+    figures = {}
+    for tag, offset in zip(model.spread_tags(), offsets):
+        figures[f"spread_{tag}"] = offset
+        figures[f"spread_cm_{tag}"] = common
+    return figures
+
+
+def test_spread_known_answer():
+    count = len(model.spread_tags())
+    offsets = [(-1.0) ** index * 0.6e-3 for index in range(count)]
+    sigma = 0.6e-3 * math.sqrt(count / (count - 1))
+    assert model.spread_params(spread_figures(offsets)) == {"vos_sigma": pytest.approx(sigma)}
+    assert count == 30
+
+
+@pytest.mark.parametrize("level", [30e-3, -30e-3])
+def test_spread_refuses_a_latched_op_amp(level):
+    offsets = [0.1e-3 * index for index in range(len(model.spread_tags()))]
+    figures = spread_figures(offsets)
+    figures["spread_cm_4_2"] = level
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+    figures = spread_figures(offsets)
+    figures["spread_9_3"] = level
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+
+
+def test_spread_refuses_a_run_without_mismatch():
+    with pytest.raises(MeasureError):
+        model.spread_params(spread_figures([0.2e-3] * len(model.spread_tags())))
+    figures = spread_figures([0.1e-3 * index for index in range(len(model.spread_tags()))])
+    del figures["spread_0_1"]
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+
+
+def test_spread_header_switches_mismatch_on(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+    path = model.spread_header(header, tmp_path)
+    assert model.is_mismatch_sample(path)
+    assert ".param MC_PR_SWITCH=0" in path.read_text() and ".option seed=1" in path.read_text()
+    header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(MeasureError):
+        model.spread_header(header, tmp_path)
+
+
+def test_spread_deck_crosses_each_loop():
+    body = model.spread_body()
+    assert body.count(" aaf_ota") == 30 and body.count(" aaf_bias") == 10
+    assert "xota3_2 vdd 0 ib3_2 pd vcm on3_2 op3_2 op3_2 on3_2 op3_2 on3_2 aaf_ota" in body
 
 
 # ---------------------------------------------------------------- whole filter figures
