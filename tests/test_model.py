@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import linalg
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -481,6 +482,50 @@ def test_release_starts_from_the_held_state(tmp_path, tone_binary):
             assert output[-1] == pytest.approx(final, abs=0.1e-3)
         firsts.append(outputs["release"]["10k"][1][0])
     assert firsts[0] == -firsts[1]
+
+
+# The release solved in the time domain from the held state, with every
+# virtual ground's currents written as the circuit sums them
+
+def reference_release(params, range_name, vin, times):
+    a0 = [params[f"a0_{k}_{range_name}"] for k in (1, 2, 3)]
+    wp = [2 * math.pi * params[f"gbw_{k}_{range_name}"] / a0[k - 1] for k in (1, 2, 3)]
+    c = [params[f"c_int{k}_{range_name}"] for k in (1, 2, 3)]
+    cp = [params[f"c_par{k}_{range_name}"] for k in (1, 2, 3)]
+    c13, c31 = params[f"c_13_{range_name}"], params[f"c_31_{range_name}"]
+    g = {name: 1.0 / params[name] for name in ("r_11", "r_12", "r_21", "r_23", "r_32", "r_33")}
+    gin = 1.0 / (params["r_in"] + params["r_source"])
+
+    # States e1 e2 e3 y1 y2 y3, with mass @ dx/dt = stiffness @ x + force
+    mass = np.zeros((6, 6))
+    stiffness = np.zeros((6, 6))
+    force = np.zeros(6)
+    mass[0, [0, 3, 5]] = [c[0] + c13 + cp[0], c[0], -c13]
+    stiffness[0, [0, 3, 4]] = [-gin - g["r_11"] - g["r_12"], -g["r_11"], -g["r_12"]]
+    force[0] = gin * vin
+    mass[1, [1, 4]] = [c[1] + cp[1], c[1]]
+    stiffness[1, [1, 3, 5]] = [-g["r_21"] - g["r_23"], g["r_21"], -g["r_23"]]
+    mass[2, [2, 5, 3]] = [c[2] + c31 + cp[2], c[2], -c31]
+    stiffness[2, [2, 4, 5]] = [-g["r_32"] - g["r_33"], g["r_32"], -g["r_33"]]
+    for k in range(3):
+        mass[3 + k, 3 + k] = 1.0
+        stiffness[3 + k, [k, 3 + k]] = [wp[k] * a0[k], -wp[k]]
+        force[3 + k] = -wp[k] * a0[k] * params[f"vos_{k + 1}"]
+
+    system = np.linalg.solve(mass, stiffness)
+    final = -np.linalg.solve(system, np.linalg.solve(mass, force))
+    start = np.array([params[f"hold_{name}_{range_name}"] * vin for name in ("e1", "e2", "e3", "y1", "y2", "y3")])
+    return np.array([(final + linalg.expm(system * t) @ (start - final))[5] for t in times])
+
+
+def test_release_follows_every_held_state(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    _, outputs = model.run_model(tmp_path, PARAMS, [("10k", 1e3)], release=True)
+    for range_name in ("10k", "40k"):
+        time, output = outputs["release"][range_name]
+        picks = [int(np.argmin(abs(time - model.RELEASE_AT - after))) for after in (2e-6, 10e-6, 50e-6, 200e-6)]
+        expected = reference_release(params, range_name, model.RELEASE_INPUT, time[picks] - model.RELEASE_AT)
+        assert output[picks] == pytest.approx(expected, abs=2e-3)
 
 
 def test_output_stops_at_its_limits(tmp_path, tone_binary):
