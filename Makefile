@@ -71,18 +71,23 @@ build/model/aaf_tone: $(MODEL_SOURCES)
 	    -Mdir build/model/obj -o aaf_tone
 	cp build/model/obj/aaf_tone $@
 
-# The committed parameter files, one model bench run per corner. A run whose
-# rows miss still writes its file, so only a missing file stops the loop.
-# Mismatch samples read the committed tt file and add nothing to it.
+# The committed parameter files, one model bench run per corner without
+# mismatch samples, MODEL_JOBS corners at a time. Every block change that
+# the model sees (a new layout of INT1 among them) is followed by this
+# target. A run whose rows miss still writes its file, so only a missing
+# file fails the target. Each corner's rows are in build/sim-model-CORNER.log.
 MODEL_CORNERS = tt slow_cold fast_hot slow_cold_rc_fast fast_hot_rc_slow
+MODEL_JOBS   ?= 2
 
 .PHONY: model-params
 model-params: netlists layout model
-	@for corner in $(MODEL_CORNERS); do \
-	    rm -rf build/sim-model-$$corner; \
-	    $(SIGNOFF) sim signoff/aaf.toml model --corner $$corner --samples 0 --out build/sim-model-$$corner; \
-	    cp build/sim-model-$$corner/spec/model/$$corner/aaf_model_params.txt model/params/$$corner.txt || exit 1; \
-	done
+	@printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I CORNER sh -c '\
+	    rm -rf build/sim-model-CORNER; \
+	    $(SIGNOFF) sim signoff/aaf.toml model --corner CORNER --samples 0 -j 1 \
+	        --out build/sim-model-CORNER > build/sim-model-CORNER.log 2>&1; \
+	    cp build/sim-model-CORNER/spec/model/CORNER/aaf_model_params.txt model/params/CORNER.txt \
+	        && echo "model/params/CORNER.txt written"'
+	@grep -h '^row ' $(MODEL_CORNERS:%=build/sim-model-%.log)
 
 # ---------------------------------------------------------------- ready logic bench
 # aaf_ctrl with the model under Verilator, which the ctrl_bench bench runs.
