@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ctrl_bench  # noqa: E402
+import model  # noqa: E402
 
 CLEAN = "checks = 24\nfailures = 0\n"
 FAILED = ("FAIL range up: ready not low at once after rng rise at 9115.002 us\n"
@@ -108,8 +109,7 @@ def test_corners_are_the_locked_corners():
 @pytest.mark.parametrize("corner", ctrl_bench.CORNERS)
 def test_committed_parameters_are_generated(corner):
     path = ROOT / "model/params" / f"{corner}.txt"
-    first = path.read_text().splitlines()[0]
-    assert first.startswith(f"# Model parameters at {corner}, written by benches/model.py")
+    assert path.read_text().splitlines()[0] == model.params_header(corner)
 
 
 # ---------------------------------------------------------------- delays
