@@ -13,6 +13,10 @@
 // 9 MHz, 5.7e7 1/s); 10 ns keeps its product with the step near 0.6, where
 // the method is accurate to a part in 1e4 and far from its stability limit
 // of 2.8, while a 40 kHz signal moves 2.5 mrad a step.
+//
+// The model is linear up to its output limits. It has no slew rate,
+// distortion, flicker noise, common mode, supply or bias dynamics, or charge
+// from the range switches, and its op-amps start at once on pd release.
 
 module aaf_model #(
     parameter real   STEP_NS = 10.0,
