@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import linalg
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -373,6 +374,100 @@ def test_offset_plusargs_replace_the_file(tmp_path, tone_binary):
     assert abs(expected) > 1e-3
 
 
+# ---------------------------------------------------------------- offsets chosen at run time
+# The model's generator written again, so that a seed's draw is known
+
+MASK = (1 << 64) - 1
+
+
+def drawn_offsets(seed, sigma):
+    state = (0x9E3779B97F4A7C15 ^ seed) & MASK
+
+    def uniform():
+        nonlocal state
+        state ^= state >> 12
+        state ^= (state << 25) & MASK
+        state ^= state >> 27
+        return (float(((state * 0x2545F4914F6CDD1D) & MASK) >> 11) + 0.5) / 2.0 ** 53
+
+    offsets = []
+    for _ in range(3):
+        radius, angle = uniform(), uniform()
+        offsets.append(sigma * math.sqrt(-2.0 * math.log(radius)) * math.cos(2.0 * math.pi * angle))
+    return offsets
+
+
+def run_offsets(tmp_path, tone_binary, params_path, *options):
+    """Offsets that the model reports in mV, and its output level by range."""
+    (tmp_path / "tones.txt").write_text("0 1000\n")
+    result = subprocess.run([str(tone_binary), f"+aaf_params={params_path}", "+tones=tones.txt",
+                             "+out=gains.txt", "+offset=offset.txt", "+aaf_noise=0", *options],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("aaf_model: offsets")]
+    assert len(lines) == 1
+    reported = [float(word) for word in lines[0].split()[2:5]]
+    return reported, model.read_model_offsets(tmp_path / "offset.txt")
+
+
+@pytest.mark.parametrize("seed", [5, -3])
+def test_seed_draws_offsets_from_the_spread(tmp_path, tone_binary, seed):
+    params = read_params(PARAMS)
+    reported, levels = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed}")
+    expected = drawn_offsets(seed, params["vos_sigma"])
+    assert reported == pytest.approx([1e3 * value for value in expected], abs=2e-6)
+    output = reference_output(params, 0.0, "40k", vos=expected).real
+    assert levels["40k"] == pytest.approx(output, rel=1e-3)
+
+    again, _ = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed}")
+    other, _ = run_offsets(tmp_path, tone_binary, PARAMS, f"+aaf_seed={seed + 1}")
+    assert again == reported and other != reported
+
+
+def test_without_a_seed_the_file_offsets_stand(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    params.update({"vos_1": 1.25e-3, "vos_2": -0.5e-3, "vos_3": 0.0})
+    path = write_case(tmp_path / "offsets.txt", params)
+    reported, _ = run_offsets(tmp_path, tone_binary, path)
+    assert reported == pytest.approx([1.25, -0.5, 0.0], abs=1e-9)
+
+
+def test_sigma_and_millivolt_plusargs_known_answer(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    sigma = params["vos_sigma"]
+    reported, levels = run_offsets(tmp_path, tone_binary, PARAMS, "+aaf_vos2_sigma=-2", "+aaf_vos3_mv=-0.75")
+    assert reported == pytest.approx([1e3 * params["vos_1"], -2e3 * sigma, -0.75], abs=2e-6)
+    output = reference_output(params, 0.0, "10k", vos=[params["vos_1"], -2 * sigma, -0.75e-3]).real
+    assert abs(output) > 1e-3
+    assert levels["10k"] == pytest.approx(output, rel=1e-3)
+
+
+def test_later_offset_options_override_earlier_ones(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    drawn = drawn_offsets(9, params["vos_sigma"])
+    reported, _ = run_offsets(tmp_path, tone_binary, PARAMS, "+aaf_seed=9", "+aaf_vos1_sigma=3",
+                              "+aaf_vos1_mv=-0.2", "+aaf_vos2_sigma=3")
+    assert reported == pytest.approx([-0.2, 3e3 * params["vos_sigma"], 1e3 * drawn[2]], abs=2e-6)
+
+
+@pytest.mark.parametrize("option", ["+aaf_seed=abc", "+aaf_seed=5x", "+aaf_seed=2.5", "+aaf_vos1_mv=1.2.3",
+                                    "+aaf_vos2_mv=", "+aaf_vos3_sigma=e3", "+aaf_noise=off"])
+def test_garbled_plusargs_stop_the_model(tmp_path, tone_binary, option):
+    (tmp_path / "tones.txt").write_text("0 1000\n")
+    result = subprocess.run([str(tone_binary), f"+aaf_params={PARAMS}", "+tones=tones.txt", "+out=gains.txt",
+                             option], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert option.split("=")[0].lstrip("+") in result.stdout + result.stderr
+
+
+def test_model_refuses_a_negative_spread(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    params["vos_sigma"] = -params["vos_sigma"]
+    path = write_case(tmp_path / "spread.txt", params)
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, path, [("10k", 1e3)])
+
+
 def test_release_starts_from_the_held_state(tmp_path, tone_binary):
     params = read_params(PARAMS)
     firsts = []
@@ -387,6 +482,50 @@ def test_release_starts_from_the_held_state(tmp_path, tone_binary):
             assert output[-1] == pytest.approx(final, abs=0.1e-3)
         firsts.append(outputs["release"]["10k"][1][0])
     assert firsts[0] == -firsts[1]
+
+
+# The release solved in the time domain from the held state, with every
+# virtual ground's currents written as the circuit sums them
+
+def reference_release(params, range_name, vin, times):
+    a0 = [params[f"a0_{k}_{range_name}"] for k in (1, 2, 3)]
+    wp = [2 * math.pi * params[f"gbw_{k}_{range_name}"] / a0[k - 1] for k in (1, 2, 3)]
+    c = [params[f"c_int{k}_{range_name}"] for k in (1, 2, 3)]
+    cp = [params[f"c_par{k}_{range_name}"] for k in (1, 2, 3)]
+    c13, c31 = params[f"c_13_{range_name}"], params[f"c_31_{range_name}"]
+    g = {name: 1.0 / params[name] for name in ("r_11", "r_12", "r_21", "r_23", "r_32", "r_33")}
+    gin = 1.0 / (params["r_in"] + params["r_source"])
+
+    # States e1 e2 e3 y1 y2 y3, with mass @ dx/dt = stiffness @ x + force
+    mass = np.zeros((6, 6))
+    stiffness = np.zeros((6, 6))
+    force = np.zeros(6)
+    mass[0, [0, 3, 5]] = [c[0] + c13 + cp[0], c[0], -c13]
+    stiffness[0, [0, 3, 4]] = [-gin - g["r_11"] - g["r_12"], -g["r_11"], -g["r_12"]]
+    force[0] = gin * vin
+    mass[1, [1, 4]] = [c[1] + cp[1], c[1]]
+    stiffness[1, [1, 3, 5]] = [-g["r_21"] - g["r_23"], g["r_21"], -g["r_23"]]
+    mass[2, [2, 5, 3]] = [c[2] + c31 + cp[2], c[2], -c31]
+    stiffness[2, [2, 4, 5]] = [-g["r_32"] - g["r_33"], g["r_32"], -g["r_33"]]
+    for k in range(3):
+        mass[3 + k, 3 + k] = 1.0
+        stiffness[3 + k, [k, 3 + k]] = [wp[k] * a0[k], -wp[k]]
+        force[3 + k] = -wp[k] * a0[k] * params[f"vos_{k + 1}"]
+
+    system = np.linalg.solve(mass, stiffness)
+    final = -np.linalg.solve(system, np.linalg.solve(mass, force))
+    start = np.array([params[f"hold_{name}_{range_name}"] * vin for name in ("e1", "e2", "e3", "y1", "y2", "y3")])
+    return np.array([(final + linalg.expm(system * t) @ (start - final))[5] for t in times])
+
+
+def test_release_follows_every_held_state(tmp_path, tone_binary):
+    params = read_params(PARAMS)
+    _, outputs = model.run_model(tmp_path, PARAMS, [("10k", 1e3)], release=True)
+    for range_name in ("10k", "40k"):
+        time, output = outputs["release"][range_name]
+        picks = [int(np.argmin(abs(time - model.RELEASE_AT - after))) for after in (2e-6, 10e-6, 50e-6, 200e-6)]
+        expected = reference_release(params, range_name, model.RELEASE_INPUT, time[picks] - model.RELEASE_AT)
+        assert output[picks] == pytest.approx(expected, abs=2e-3)
 
 
 def test_output_stops_at_its_limits(tmp_path, tone_binary):
@@ -450,6 +589,63 @@ def test_model_noise_is_seeded_and_switches_off(tmp_path):
     assert not np.allclose(first, other)
     assert np.std(first) > 10e-6
     assert np.std(quiet) < 1e-8
+
+
+# ---------------------------------------------------------------- offset spread
+
+def spread_figures(offsets, common=0.5e-3):
+    figures = {}
+    for tag, offset in zip(model.spread_tags(), offsets):
+        figures[f"spread_{tag}"] = offset
+        figures[f"spread_cm_{tag}"] = common
+    return figures
+
+
+def test_spread_known_answer():
+    count = len(model.spread_tags())
+    offsets = [(-1.0) ** index * 0.6e-3 for index in range(count)]
+    sigma = 0.6e-3 * math.sqrt(count / (count - 1))
+    assert model.spread_params(spread_figures(offsets)) == {"vos_sigma": pytest.approx(sigma)}
+    assert count == 30
+
+
+@pytest.mark.parametrize("level", [30e-3, -30e-3])
+def test_spread_refuses_a_latched_op_amp(level):
+    offsets = [0.1e-3 * index for index in range(len(model.spread_tags()))]
+    figures = spread_figures(offsets)
+    figures["spread_cm_4_2"] = level
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+    figures = spread_figures(offsets)
+    figures["spread_9_3"] = level
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+
+
+def test_spread_refuses_a_run_without_mismatch():
+    with pytest.raises(MeasureError):
+        model.spread_params(spread_figures([0.2e-3] * len(model.spread_tags())))
+    figures = spread_figures([0.1e-3 * index for index in range(len(model.spread_tags()))])
+    del figures["spread_0_1"]
+    with pytest.raises(MeasureError):
+        model.spread_params(figures)
+
+
+def test_spread_header_switches_mismatch_on(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+    path = model.spread_header(header, tmp_path)
+    assert model.is_mismatch_sample(path)
+    assert ".param MC_PR_SWITCH=0" in path.read_text() and ".option seed=1" in path.read_text()
+    header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(MeasureError):
+        model.spread_header(header, tmp_path)
+
+
+def test_spread_deck_crosses_each_loop():
+    body = model.spread_body()
+    assert body.count(" aaf_ota") == 30 and body.count(" aaf_bias") == 10
+    assert "xota3_2 vdd 0 ib3_2 pd vcm on3_2 op3_2 op3_2 on3_2 op3_2 on3_2 aaf_ota" in body
 
 
 # ---------------------------------------------------------------- whole filter figures
@@ -586,7 +782,9 @@ def test_params_difference_refuses_other_names():
 def test_written_params_read_back(tmp_path):
     path = tmp_path / "params.txt"
     model.write_params(path, {"r_in": 687024.0, "vos_1": -1.2e-3}, "slow_cold")
-    assert path.read_text().splitlines()[0].startswith("# Model parameters at slow_cold, written by benches/model.py")
+    assert path.read_text().splitlines()[0] == (
+        "# Model parameters at slow_cold, generated by the model bench "
+        "(signoff sim signoff/aaf.toml model --corner slow_cold --samples 0) through make model-params")
     assert model.read_params_file(path) == {"r_source": 5000.0, "r_in": 687024.0, "vos_1": -1.2e-3}
 
 
