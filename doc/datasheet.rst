@@ -483,31 +483,69 @@ solves
 
 where c is the far output on the coupling capacitor Cc, G is each input
 chain's conductance (the source's 5 kOhm per side added to Rin) and Cp is
-the capacitance of the virtual ground. A crossed pair enters as s = -y. A
-range change conserves the charge of the groups that stay connected, and
-pd sets every state to zero. The state is advanced by fourth-order
-Runge-Kutta at a fixed 10 ns step, at which the fastest mode, each op-amp
-loop near its unity-gain frequency, is resolved to a part in 1e4.
+the capacitance of the virtual ground. A crossed pair enters as s = -y.
+Each op-amp's output stops at the swing that the bench measures at the
+corner, and each integrator adds a white noise voltage in series with its
+main input. A range change conserves the charge of the groups that stay
+connected. In power-down each state follows the resistor network's DC
+point for the applied input, a fixed gain from vin to each state, and the
+op-amps take over from there on release. The state is advanced by
+fourth-order Runge-Kutta at a fixed 10 ns step, at which the fastest mode,
+each op-amp loop near its unity-gain frequency, is resolved to a part in
+1e4.
 
 Its parameters are read from a file of ``name value`` lines given by the
 plusarg ``+aaf_params=FILE`` or by the PARAMS parameter, and a missing,
 short or unreadable file stops the simulation. The model bench writes that
-file at every corner from block simulations with the kit's models: each
+file at every corner from its own simulations with the kit's models: each
 chain's resistance, each bank's own capacitance in both ranges, and, for
 each integrator in place with its real loads, the op-amp's DC gain, its
-gain-bandwidth at the range's edge, its input capacitance and offset, and
-the integrating and coupling capacitance read from the current into the
-virtual-ground port. INT1's values are those of its extraction, which adds
-about 5% to its C0 and 11.5% to Cc13 in the 40 kHz range. The files for tt
-and slow_cold are committed in model/params/.
+gain-bandwidth at the range's edge, its input capacitance, its output
+swing, its input-referred noise from a ``.noise`` run of the block, and the
+integrating and coupling capacitance read from the current into the
+virtual-ground port. It also measures the held state in power-down and the
+spread of the op-amp's input offset over 30 mismatch draws (0.66 mV sigma
+at every corner). INT1's values are those of its extraction, which
+includes the metal4 term of section 7. The files for all five corners are
+committed in model/params/ and are rewritten by ``make model-params``. The
+row model_params_current fails when a committed file differs from the
+bench's own figures by more than 1%.
 
-In a chip simulation the model is instantiated as follows, with the
-converter sampling ``vout``.
+The model is run with the plusargs in the following table. A value that
+does not read as a number stops the run, and the offsets in use are
+printed at the start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plusarg
+     - Effect
+   * - ``+aaf_params=FILE``
+     - Parameter file of the corner
+   * - ``+aaf_noise=0``
+     - Turns the noise off (on by default)
+   * - ``+aaf_seed=N``
+     - Seeds the noise and draws each op-amp's offset from the file's
+       spread in place of its nominal offset
+   * - ``+aaf_vosK_sigma=X``
+     - Sets the offset of op-amp K (1 to 3) to X times the spread
+   * - ``+aaf_vosK_mv=X``
+     - Sets the offset of op-amp K in mV, for example a mismatch sample's
+
+Later entries of the table override earlier ones. In a chip simulation the
+model is instantiated as follows, with the converter sampling ``vout``.
 
 ::
 
   aaf_model filter (.vin(vin_diff), .rng(rng), .pd(pd), .vout(vout_diff));
-  // simulator run: +aaf_params=model/params/tt.txt
+  // simulator run: +aaf_params=model/params/tt.txt +aaf_seed=7
+
+The model is linear up to its output limits. It leaves out slew rate,
+distortion, flicker noise (its noise is white at the level of each range's
+edge), the common mode, the supply and the bias, and the charge injected by
+the range switches. Its op-amps start at once on pd release, and in
+power-down its held state follows the input without delay.
 
 The bench compares the model with the whole transistor filter, simulated in
 its own deck at the same corner, at the transistors' measured edge (their
@@ -518,8 +556,18 @@ transistor curves are INT1's extraction with the rest as schematics.
 
 .. image:: model_vs_transistors.png
 
+Three more rows hold the model's other behaviour against the transistors.
+In each of three mismatch samples at tt, the model run with that sample's
+offsets (read from the same sample's transistor filter) gives the
+transistors' output offset within 0.5 mV (model_offset). After pd release
+with 0.5 V in, its settling to 0.5 mV is within 5% of the transistors' at
+every corner (model_release). The model's noise is white at the level of
+each range's edge, so it leaves out the op-amps' flicker noise and
+integrates to less than the noise bench's figure.
+
 ``make spectrum`` samples the model at 200 kS/s, 65536 points, with tones
-on exact FFT bins, using the tt parameters (commit 58e1766). The results
+on exact FFT bins, using the tt parameters with the noise off (commit
+d5cd0bf). The results
 are model figures and are listed in the following table. The model is
 linear, so its spectrum shows the response and the aliasing, not
 distortion.

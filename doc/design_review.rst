@@ -436,7 +436,10 @@ run named in section 4 of the Vetleap README unless another run is named.
      - ready_delay_pd_10k, ready_delay_pd_40k, ready_delay_range
        and ready_delay_range_40k at every corner, model_params_current,
        and logic_bench on every corner's file
-     - READY_NOW
+     - yes. With the 10 kHz count cut to 450 in a scratch copy, the
+       ready bench failed three checks on each of the slow_cold and
+       fast_hot_rc_slow files at 1 MHz (``signoff sim signoff/aaf.toml
+       ctrl_bench`` at commit d5cd0bf).
    * - 23
      - At slow_cold_rc_fast the 40 kHz edge is 38.8% high, and 160 kHz,
        which a converter at 200 kS/s folds onto the 40 kHz edge, is
