@@ -34,7 +34,8 @@ def read_params(path):
 # The model's state equations solved in the frequency domain, written apart
 # from the model so that a sign or a factor in either shows.
 
-def reference_gain_db(params, frequency, range_name):
+def network(params, frequency, range_name):
+    """Laplace variable, op-amp gains, capacitances and conductances of one range."""
     s = 2j * math.pi * frequency
     gain = [params[f"a0_{k}_{range_name}"]
             / (1 + s * params[f"a0_{k}_{range_name}"] / (2 * math.pi * params[f"gbw_{k}_{range_name}"]))
@@ -44,6 +45,11 @@ def reference_gain_db(params, frequency, range_name):
     c13, c31 = params[f"c_13_{range_name}"], params[f"c_31_{range_name}"]
     g = {name: 1.0 / params[name] for name in ("r_11", "r_12", "r_21", "r_23", "r_32", "r_33")}
     gin = 1.0 / (params["r_in"] + params["r_source"])
+    return s, gain, c, cp, c13, c31, g, gin
+
+
+def reference_gain_db(params, frequency, range_name):
+    s, gain, c, cp, c13, c31, g, gin = network(params, frequency, range_name)
 
     # Unknowns e1, e2, e3 with y = A e; one row per virtual ground
     a1, a2, a3 = gain
@@ -308,16 +314,8 @@ def test_bench_needs_its_environment(tmp_path):
 # grounds, which are linear in their voltages.
 
 def reference_output(params, frequency, range_name, vin=0.0, drift=(0.0, 0.0, 0.0), vos=None):
-    s = 2j * math.pi * frequency
     vos = [params[f"vos_{k}"] for k in (1, 2, 3)] if vos is None else vos
-    gain = [params[f"a0_{k}_{range_name}"]
-            / (1 + s * params[f"a0_{k}_{range_name}"] / (2 * math.pi * params[f"gbw_{k}_{range_name}"]))
-            for k in (1, 2, 3)]
-    c = [params[f"c_int{k}_{range_name}"] for k in (1, 2, 3)]
-    cp = [params[f"c_par{k}_{range_name}"] for k in (1, 2, 3)]
-    c13, c31 = params[f"c_13_{range_name}"], params[f"c_31_{range_name}"]
-    g = {name: 1.0 / params[name] for name in ("r_11", "r_12", "r_21", "r_23", "r_32", "r_33")}
-    gin = 1.0 / (params["r_in"] + params["r_source"])
+    s, gain, c, cp, c13, c31, g, gin = network(params, frequency, range_name)
 
     def residuals(e):
         y = [gain[k] * (e[k] - vos[k]) for k in range(3)]
