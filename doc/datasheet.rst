@@ -189,13 +189,13 @@ take 30 fixed seeds at tt.
 4. Characteristics
 ==================
 
-The figures in this section come from one run of ``make signoff``
-(``signoff run signoff/aaf.toml``) at commit b404e70, which ended
-``SIGNOFF OPEN`` with all 42 rows met and only the planted start-up aid
-fault open. INT1 is its extracted layout in every bench, and INT2, INT3
-and the bias tree are schematics with estimated wire loads. Typical is tt,
-and minimum and maximum are over the five corners, or over the 30 mismatch
-samples where a figure is marked so. The limits are the specification's.
+The figures in this section come from one run of ``signoff run
+signoff/aaf.toml --release`` at commit 119461f, after CI had passed on the
+same commit, which ended ``SIGNOFF PASS`` with all 46 binding rows met and
+all five planted faults caught. Two of the four stretch rows are missed. INT1 is its extracted layout in every bench, and
+INT2, INT3 and the bias tree are schematics with estimated wire loads.
+Typical is tt, and minimum and maximum are over the five corners, or over
+the 30 mismatch samples where a figure is marked so. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -210,19 +210,19 @@ samples where a figure is marked so. The limits are the specification's.
    * - Passband ripple, 10 kHz range
      - 0.447
      - 0.460
-     - 0.470
+     - 0.469
      - at most 0.8
      - dB
    * - Passband ripple, 40 kHz range
-     - 0.565
-     - 0.585
-     - 0.620
+     - 0.557
+     - 0.576
+     - 0.610
      - at most 0.8
      - dB
    * - Passband ripple, mismatch, 10 / 40 kHz
-     - 0.458 / 0.580
+     - 0.457 / 0.570
      -
-     - 0.464 / 0.592
+     - 0.462 / 0.581
      - at most 0.8
      - dB
    * - Attenuation from 3 edges to 1 MHz, 10 kHz range
@@ -238,9 +238,9 @@ samples where a figure is marked so. The limits are the specification's.
      - at least 38
      - dB
    * - Ratio of the -3 dB frequencies
-     - 4.004
-     - 4.006
-     - 4.008
+     - 4.005
+     - 4.007
+     - 4.009
      - 3.92 to 4.08
      -
    * - -3 dB frequency against nominal, untrimmed, 10 kHz range
@@ -256,9 +256,9 @@ samples where a figure is marked so. The limits are the specification's.
      - within 25 (stretch)
      - %
    * - Output offset, mismatch
-     - 0.14
+     - 0.05
      -
-     - 4.73
+     - 4.57
      - at most 10
      - mV
    * - THD, 1 kHz, 1 Vpp, 40 kHz range
@@ -275,7 +275,7 @@ samples where a figure is marked so. The limits are the specification's.
      - uVrms
    * - Output noise 10 Hz to 40 kHz, 40 kHz range
      - 62.8
-     - 78.6
+     - 78.5
      - 94.2
      - at most 120
      - uVrms
@@ -298,44 +298,50 @@ samples where a figure is marked so. The limits are the specification's.
      - at least 38
      - dB
    * - Differential loop phase margin
-     - 65.6
-     - 71.1
-     - 81.5
+     - 66.2
+     - 71.3
+     - 81.7
      - at least 60
      - deg
    * - Common-mode loop phase margin
-     - 54.3
-     - 60.0
+     - 54.4
+     - 60.1
      - 68.2
      - at least 45
      - deg
    * - Gain margin (project row)
      - 11.7
      - 16.0
-     - 17.1
+     - 17.4
      - at least 10
      - dB
    * - Common-mode start-up
-     - 1.54
+     - 1.55
      - 1.72
-     - 2.28
+     - 2.27
+     - at most 50
+     - us
+   * - Common-mode recovery from the held all-low state (project row)
+     - 1.02
+     - 1.38
+     - 1.86
      - at most 50
      - us
    * - Output common-mode error, corners / mismatch
-     - 0.11 / 0.65
+     - 0.11 / 0.43
      - 0.15
      - 0.27 / 4.27
      - at most 2 / 5
      - mV
    * - Error at the end of the converter's acquisition
-     - 0.102
-     - 0.119
-     - 0.119
+     - 0.104
+     - 0.120
+     - 0.120
      - at most 0.5
      - mV
    * - Model against transistors at the edge
-     - 0.035
-     - 0.039
+     - 0.036
+     - 0.040
      - 0.044
      - at most 0.5
      - dB
@@ -345,16 +351,41 @@ samples where a figure is marked so. The limits are the specification's.
      - 0.023
      - at most 0.5
      - dB
+   * - Coupling bank step in place against 4:1 (project row)
+     - 0.50
+     - 0.57
+     - 0.66
+     - at most 1
+     - %
+   * - Model output offset against transistors, 3 mismatch samples at tt (project row)
+     - 0.002
+     -
+     - 0.005
+     - at most 0.5
+     - mV
+   * - Model settling after pd release against transistors (project row)
+     - 0.65
+     - 0.97
+     - 1.48
+     - at most 5
+     - %
 
 THD covers transistor distortion only, because the kit's res_high_po model
 has no voltage coefficient and its cap_mim_m3_1 model is linear. The power
 row is held at tt. For information, the power bench gives 585 uW at
-slow_cold and 768 uW at fast_hot (``signoff sim signoff/aaf.toml power`` at
-commit b2b19cb, the same circuits, INT1 extracted). With vcm 50 mV away
+slow_cold and 768 uW at fast_hot (``signoff sim signoff/aaf.toml power``
+at commit 119461f, INT1 extracted). With vcm 50 mV away
 from vdd/2 at slow_cold, the 1 kHz gain error is at most 0.057 dB and the rejection at
 least 42.3 dB. The 40 kHz ripple misses the stretch goal of 0.5 dB, and the
 untrimmed -3 dB frequency misses its stretch goal of 25% at the corners
 where passives and transistors meet their opposite ends.
+
+Each op-amp holds a start-up aid that turns its second stage on while the
+output common mode sits near vss. Without it the filter can hold every
+output at vss, with each Miller capacitor charged to its drive level, and
+at slow_cold it stays there. The common-mode recovery from that state is
+the row ``Common-mode recovery from the held all-low state``, which fails
+with the aid tied off (section 4 of the README lists the planted faults).
 
 The response of both ranges at the five corners is shown below.
 
@@ -387,9 +418,9 @@ ready tells the converter when the output is within 0.5 mV (half an LSB at
 ready falls at once, without a clock, when pd rises, when rst_n falls, and
 on any edge of rng, including a glitch shorter than a clock period. It
 rises after the count in the following table, which starts when the clear
-has been released through a two-stage synchroniser. At the highest clk the
-delay covers the worst transistor settling over the five corners with at
-least 23% margin.
+has been released through a two-stage synchroniser. At the highest clk
+every delay exceeds the worst transistor settling over the five corners by
+at least 20%.
 
 .. list-table::
    :header-rows: 1
@@ -403,23 +434,32 @@ least 23% margin.
    * - 10 kHz, after pd release
      - 600
      - 600 us
-     - 485 us
+     - 486 us
      - fast_hot_rc_slow
    * - 10 kHz, after a range change
      - 600
      - 600 us
-     - 285 us
+     - 433 us
      - fast_hot_rc_slow
-   * - 40 kHz, after pd release or a range change
+   * - 40 kHz, after pd release
      - 160
      - 160 us
      - 124 us
      - fast_hot_rc_slow
+   * - 40 kHz, after a range change
+     - 160
+     - 160 us
+     - 71 us
+     - fast_hot_rc_slow
 
-The settling figures are the startup bench's, from the run of section 4.
-The rows ready_delay_pd_10k, ready_delay_pd_40k and ready_delay_range hold
-them below these delays at every corner. A slower clk lengthens the delay
-in proportion and is always safe. The settling of the differential output
+The settling figures are the startup bench's, from the run of section 4,
+with 0.5 V DC in for pd release and a 1 kHz, 1 Vpp tone for a range
+change. The range is lowered on a peak of the tone and raised on a zero
+crossing, the slowest phase in each direction. The rows
+ready_delay_pd_10k, ready_delay_pd_40k, ready_delay_range and
+ready_delay_range_40k hold each settling below its delay divided by 1.2
+(500 us and 133 us) at every corner. A slower clk lengthens the delay in
+proportion and is always safe. The settling of the differential output
 after each event is shown below against the ready delays.
 
 .. image:: ready_settling.png
@@ -438,7 +478,7 @@ run of section 4.
      - 0
      - 0
    * - Self-checks that ran
-     - 192
+     - 700
      - at least 20
    * - Unknown outputs after reset (Icarus)
      - 0
@@ -456,15 +496,16 @@ run of section 4.
      - 5%
      - at least 5%
 
-The bench runs the model with its tt and its slow_cold parameters, with clk
-at 1 MHz and at 100 kHz. Its cases are power-up, a pd pulse, range changes
-in both directions, range changes during a count, pd during a count, an rng
-glitch of 0.3 clock periods, reset during a count, an rng edge with the
-clock stopped and power-up in the 40 kHz range. Ready must never be high
-while the output is more than 0.5 mV from a copy of the model that never
-leaves the present range, and it must rise within the count plus four
-clock periods. The setup slack is set by a 10 ns bound on the asynchronous
-inputs, and the slacks come from the flow's one extraction at nominal RC.
+The bench runs the model with the committed parameter files of all five
+corners, with its noise off, and with clk at 1 MHz and at 100 kHz. Its
+cases are power-up, a pd pulse, range changes in both directions, range
+changes during a count, pd during a count, an rng glitch of 0.3 clock
+periods, reset during a count, an rng edge with the clock stopped and
+power-up in the 40 kHz range. Ready must never be high while the output is
+more than 0.5 mV from a copy of the model that never leaves the present
+range, it must rise within the count plus four clock periods, and each
+settling must come 20% inside the delay. The setup slack is set by a 10 ns
+bound on the asynchronous inputs, and the slacks come from the flow's one extraction at nominal RC.
 The routed block of the same run holds 108 cells in 871 um2 of cell
 area.
 
@@ -551,8 +592,8 @@ The bench compares the model with the whole transistor filter, simulated in
 its own deck at the same corner, at the transistors' measured edge (their
 -3 dB frequency divided by the nominal 1.1788) and at twice it. The
 agreement is listed in section 4, and the curves at the five corners come
-from ``signoff sim signoff/aaf.toml model`` at commit 0726e9d. Its
-transistor curves are INT1's extraction with the rest as schematics.
+from the model bench in the run of section 4. Its transistor curves are
+INT1's extraction with the rest as schematics.
 
 .. image:: model_vs_transistors.png
 
@@ -598,10 +639,11 @@ INT1 is drawn in Magic by layout/aaf_int1.tcl with explicit coordinates. It
 holds the op-amp in a guard ring with a common-centroid input quad and
 interdigitated loads and CMFB pairs, a common-centroid array of the eight
 integrating groups of both sides with a ring of dummy units, both Cc13
-banks and their switches. ``signoff run signoff/aaf_int1.toml`` in the CI
-run at commit 285df69 ended ``SIGNOFF PASS`` with zero DRC errors, a
-matched LVS, 151,673 um2 and a worst differential loop margin of 75.6 deg
-on the extraction.
+banks and their switches. ``signoff run signoff/aaf_int1.toml`` ended
+``SIGNOFF PASS`` in the CI run at commit 119461f and again with
+``--release`` on the same commit, with zero DRC errors, a matched LVS,
+151,673 um2 and a worst differential loop margin of 76.3 deg
+(slow_cold_rc_fast) on the extraction.
 
 Magic's extraction counts the metal4 lead over each MIM's bottom plate as
 capacitance between the plates, 65.4 fF per 27.24 um integrating unit
@@ -634,4 +676,6 @@ INT1 extracted and the rest as schematics. Every binding row held at every cross
 reached 0.549 to 0.645 dB against the 0.5 dB stretch goal, and the
 untrimmed -3 dB error reached +31.5% at slow_hot_rc_fast. The worst
 settling after pd release was 418 us (10 kHz range) and 117 us (40 kHz
-range), and after a range change 268 us, all below the ready delays.
+range), and after a range change 268 us, all below the ready delays. The
+crossings were not run again after the coupling banks' switches were
+resized and shielded (commit 0d12b9f).

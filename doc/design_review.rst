@@ -194,10 +194,11 @@ b2b19cb, which ran the redesigned op-amp with INT1 extracted.
        ties the aid off (startup row)
      - yes. In the run at b2b19cb the common mode settles within 2.28 us
        and the differential outputs within 0.87 us at every corner. With
-       the redesigned op-amp the aid tied off is no longer caught, because
-       the filter starts without it (design notes 1.11). That fault is
-       listed in signoff/pending, and a kick sink tied off, which leaves
-       the aid on in normal operation, is planted in its place.
+       the redesigned op-amp the aid tied off seemed no longer caught,
+       and a kick sink tied off, which leaves the aid on in normal
+       operation, was planted beside it. Finding 17 traced this to a
+       latch case that started from a state the circuit cannot hold, and
+       the aid fault is caught again by startup_latch (design notes 1.11).
    * - 12
      - The CMFB balances on non-unit ratios, so the output common mode sits
        8.1 mV from vcm at slow_cold, and with mismatch it fills the 10 mV

@@ -96,80 +96,85 @@ The remaining crossings of these ranges are run outside CI by
 ## 4. Results
 
 The following table gives the figures of the whole filter, keyed by row
-name. They come from one run of `make signoff` (`signoff run
-signoff/aaf.toml`) at commit b404e70, which ended `SIGNOFF OPEN` with all
-42 rows met and one planted fault open: the start-up aid tied off, which
-the op-amp no longer needs (listed in `signoff/pending`). INT1 is its
-extracted layout in every bench, and INT2, INT3 and the bias tree are
-schematics with estimated wire loads. The model rows compare the model with
-those netlists, and the logic rows come from the RTL, Icarus and the
-OpenROAD flow. Each worst figure is over the five corners, or over 30
-mismatch samples at tt where the row has samples. The rows from
-stability_gm down, and model_coupling_step, are the project's own.
+name. They come from one run of `signoff run signoff/aaf.toml --release`
+at commit 119461f, after CI had passed on the same commit. It ended
+`SIGNOFF PASS` with every binding row met and all five planted faults
+caught. INT1 is its extracted layout in every bench, and INT2, INT3 and the
+bias tree are schematics with estimated wire loads. The model rows compare
+the model with those netlists, and the logic rows come from the RTL,
+Icarus and the OpenROAD flow. Each worst figure is over the five corners,
+or over the mismatch samples at tt where the row has samples (30, and 3
+for model_offset). The rows from model_coupling_step down are the
+project's own.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| ripple_10k | at most 0.8 dB | 0.46 dB | 0.47 dB | fast_hot | met |
-| ripple_40k | at most 0.8 dB | 0.585 dB | 0.62 dB | fast_hot | met |
-| ripple_10k_mismatch | at most 0.8 dB |  | 0.464 dB | tt sample 15 | met |
-| ripple_40k_mismatch | at most 0.8 dB |  | 0.592 dB | tt sample 15 | met |
+| ripple_10k | at most 0.8 dB | 0.46 dB | 0.469 dB | fast_hot | met |
+| ripple_40k | at most 0.8 dB | 0.576 dB | 0.61 dB | fast_hot | met |
+| ripple_10k_mismatch | at most 0.8 dB |  | 0.462 dB | tt sample 1 | met |
+| ripple_40k_mismatch | at most 0.8 dB |  | 0.581 dB | tt sample 17 | met |
 | atten_10k | at least 38 dB | 41.1 dB | 40.9 dB | slow_cold_rc_fast | met |
 | atten_40k | at least 38 dB | 41.6 dB | 41.4 dB | slow_cold_rc_fast | met |
-| f3db_ratio | at least 3.92 and at most 4.08 | 4.01 | 4.01 | slow_cold_rc_fast | met |
-| offset_mismatch | at most 10 mV |  | 4.73 mV | tt sample 10 | met |
+| f3db_ratio | at least 3.92 and at most 4.08 | 4.007 | 4.009 | slow_cold_rc_fast | met |
+| offset_mismatch | at most 10 mV |  | 4.57 mV | tt sample 3 | met |
 | thd_40k | at most -60 dB | -122.0 dB | -119.2 dB | slow_cold_rc_fast | met |
 | noise_10k | at most 120 uVrms | 55.4 uVrms | 63.3 uVrms | fast_hot | met |
-| noise_40k | at most 120 uVrms | 78.6 uVrms | 94.2 uVrms | fast_hot_rc_slow | met |
+| noise_40k | at most 120 uVrms | 78.5 uVrms | 94.2 uVrms | fast_hot_rc_slow | met |
 | power_10k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
 | power_40k | at most 750 uW | 675.9 uW | 675.9 uW | tt | met |
 | function_gain_typical | at most 1 dB | 0.0443 dB | 0.0443 dB | tt | met |
 | function_atten_typical | at least 38 dB | 42.9 dB | 42.9 dB | tt | met |
 | function_gain | at most 1 dB | 0.0443 dB | 0.0626 dB | fast_hot_rc_slow | met |
 | function_atten | at least 38 dB | 42.9 dB | 42.3 dB | slow_cold | met |
-| stability_dm | at least 60 deg | 71.1 deg | 65.6 deg | slow_cold_rc_fast | met |
-| stability_cm | at least 45 deg | 60.0 deg | 54.3 deg | slow_cold_rc_fast | met |
-| startup | at most 50 us | 1.72 us | 2.28 us | fast_hot_rc_slow | met |
-| model_edge | at most 0.5 dB | 0.0393 dB | 0.0443 dB | slow_cold | met |
-| model_2edge | at most 0.5 dB | 0.0206 dB | 0.023 dB | slow_cold | met |
-| logic_bench | at most 0 | 0 | 0 | tt | met |
-| logic_bench_checks | at least 20 | 192 | 192 | tt | met |
+| stability_dm | at least 60 deg | 71.3 deg | 66.2 deg | slow_cold_rc_fast | met |
+| stability_cm | at least 45 deg | 60.1 deg | 54.4 deg | slow_cold_rc_fast | met |
+| startup | at most 50 us | 1.72 us | 2.27 us | fast_hot_rc_slow | met |
+| model_edge | at most 0.5 dB | 0.0396 dB | 0.0443 dB | slow_cold | met |
+| model_2edge | at most 0.5 dB | 0.0209 dB | 0.0234 dB | slow_cold | met |
+| logic_bench | at most 0 | 0 | 0 | all five parameter files | met |
+| logic_bench_checks | at least 20 | 700 | 700 | all five parameter files | met |
 | logic_reset | at most 0 | 0 | 0 | tt | met |
 | logic_route | at most 0 | 0 | 0 | tt | met |
 | logic_setup | at least 0 ns | 3.3 ns | 3.3 ns | tt | met |
 | logic_hold | at least 0 ns | 0.14 ns | 0.14 ns | tt | met |
 | logic_derate | at least 5 % | 5 % | 5 % | tt | met |
-| f3db_10k_untrimmed | at least -25 % and at most 25 % | -0.997 % | 38.5 % | slow_cold_rc_fast | missed (stretch) |
-| f3db_40k_untrimmed | at least -25 % and at most 25 % | -0.845 % | 38.8 % | slow_cold_rc_fast | missed (stretch) |
-| ripple_10k_tight | at most 0.5 dB | 0.46 dB | 0.47 dB | fast_hot | met (stretch) |
-| ripple_40k_tight | at most 0.5 dB | 0.585 dB | 0.62 dB | fast_hot | missed (stretch) |
-| model_coupling_step | at most 1 % | 0.000547 % | 0.00363 % | fast_hot | met |
+| f3db_10k_untrimmed | at least -25 % and at most 25 % | -0.995 % | 38.5 % | slow_cold_rc_fast | missed (stretch) |
+| f3db_40k_untrimmed | at least -25 % and at most 25 % | -0.821 % | 38.8 % | slow_cold_rc_fast | missed (stretch) |
+| ripple_10k_tight | at most 0.5 dB | 0.46 dB | 0.469 dB | fast_hot | met (stretch) |
+| ripple_40k_tight | at most 0.5 dB | 0.576 dB | 0.61 dB | fast_hot | missed (stretch) |
+| model_coupling_step | at most 1 % | 0.568 % | 0.658 % | slow_cold_rc_fast | met |
+| model_offset | at most 0.5 mV |  | 0.0054 mV | tt sample 3 | met |
+| model_release | at most 5 % | 0.973 % | 1.48 % | slow_cold_rc_fast | met |
+| model_params_current | at most 1 % | 0 % | 0 % | every corner | met |
 | stability_gm | at least 10 dB | 16.0 dB | 11.7 dB | fast_hot | met |
-| startup_dm | at most 50 us | 0.643 us | 0.868 us | fast_hot_rc_slow | met |
-| startup_latch | at most 50 us | 1.55 us | 1.88 us | slow_cold | met |
-| ready_delay_pd_10k | at most 600 us | 323.6 us | 485.3 us | fast_hot_rc_slow | met |
-| ready_delay_pd_40k | at most 160 us | 91.4 us | 124.0 us | fast_hot_rc_slow | met |
-| ready_delay_range | at most 600 us | 203.2 us | 284.6 us | fast_hot_rc_slow | met |
+| startup_dm | at most 50 us | 0.678 us | 0.88 us | fast_hot | met |
+| startup_latch | at most 50 us | 1.38 us | 1.86 us | slow_cold | met |
+| ready_delay_pd_10k | at most 500 us | 323.6 us | 485.5 us | fast_hot_rc_slow | met |
+| ready_delay_pd_40k | at most 133 us | 91.3 us | 123.9 us | fast_hot_rc_slow | met |
+| ready_delay_range | at most 500 us | 317.2 us | 432.9 us | fast_hot_rc_slow | met |
+| ready_delay_range_40k | at most 133 us | 50.3 us | 70.9 us | fast_hot_rc_slow | met |
 | cm_error | at most 2 mV | 0.147 mV | 0.274 mV | fast_hot | met |
 | cm_error_mismatch | at most 5 mV |  | 4.27 mV | tt sample 15 | met |
 | function_gain_vcm | at most 1 dB |  | 0.0568 dB | slow_cold vcm_shift=0.05 | met |
 | function_atten_vcm | at least 38 dB |  | 42.3 dB | slow_cold vcm_shift=-0.05 | met |
-| sample_error | at most 0.5 mV | 0.119 mV | 0.119 mV | tt | met |
-| sample_recovery | at most 1250 ns | 182.6 ns | 188.5 ns | fast_hot_rc_slow | met |
+| sample_error | at most 0.5 mV | 0.12 mV | 0.12 mV | tt | met |
+| sample_recovery | at most 1250 ns | 182.2 ns | 188.6 ns | slow_cold | met |
 
 INT1 alone is signed off by `signoff run signoff/aaf_int1.toml`, which
-ended `SIGNOFF PASS` in the CI run at commit 285df69 with zero DRC errors, a
-matched LVS, 151,673 um2 and a worst differential loop margin of 75.6 deg
-(slow_cold_rc_fast, extracted). Of the four planted faults that guard a
-part, the coupling unit left out of the 10 kHz range fails atten_10k and
-model_coupling_step, the kick sink tied off fails startup, the unit wired
-to the wrong group fails INT1's LVS and ready left set on a range change
-fails logic_bench.
+ended `SIGNOFF PASS` in the same CI run and again with `--release`, with
+zero DRC errors, a matched LVS, 151,673 um2 and a worst differential loop
+margin of 76.3 deg (slow_cold_rc_fast, extracted). The planted faults each
+guard a part, and every one was caught in both runs: the start-up aid tied
+off in every op-amp, in the schematic and in INT1's layout script, fails
+startup_latch (100 us at slow_cold). The coupling unit left out of Cc31
+in the 10 kHz range fails atten_10k and model_coupling_step, the kick sink
+tied off fails startup, the unit wired to the wrong group fails INT1's LVS,
+and ready left set on a range change fails logic_bench.
 
 The power rows are held at tt. For information, the power bench gives
-585 uW at slow_cold and slow_cold_rc_fast and 768 uW at fast_hot and
-fast_hot_rc_slow (`signoff sim signoff/aaf.toml power --corner C` at
-commit b2b19cb, INT1 extracted and the rest schematic, on circuits that
-have not changed since).
+585 uW at slow_cold and 768 uW at fast_hot (`signoff sim signoff/aaf.toml
+power --corner C` at commit 119461f, INT1 extracted and the rest
+schematic).
 
 THD covers transistor distortion only. The kit's res_high_po model has its
 voltage coefficient left out and its cap_mim_m3_1 model is linear, so
@@ -185,16 +190,24 @@ pd rises, when rst_n falls and on any edge of rng, and raises it after 600
 clk cycles in the 10 kHz range or 160 in the 40 kHz range. At the highest
 clk of 1 MHz these are 600 us and 160 us. They are sized from the worst
 settling to 0.5 mV (half an LSB of the converter at 1 V differential full
-scale) that the startup bench prints over the five corners, with at least
-20% margin, and the ready_delay rows hold every corner's settling below
-them. The run of section 4 gave the following figures in us, the worst at
-fast_hot_rc_slow, where the slow passives meet the fast transistors.
+scale) that the startup bench prints over the five corners, and the
+ready_delay rows hold every corner's settling below the delay divided by
+1.2 (500 us and 133 us), so the 20% margin is enforced. The run of section
+4 gave the following figures in us, the worst at fast_hot_rc_slow, where
+the slow passives meet the fast transistors.
 
 | Event | tt | slow_cold | fast_hot | slow_cold_rc_fast | fast_hot_rc_slow | Delay |
 |---|---|---|---|---|---|---|
-| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 324 | 391 | 261 | 232 | 485 | 600 |
+| pd released after a long power-down, 0.5 V DC input, 10 kHz range | 324 | 391 | 261 | 232 | 486 | 600 |
 | pd released after a long power-down, 0.5 V DC input, 40 kHz range | 91 | 110 | 74 | 66 | 124 | 160 |
-| range changed to 10 kHz under a 1 kHz, 1 Vpp tone | 203 | 250 | 158 | 116 | 285 | 600 |
+| range lowered to 10 kHz on a peak of a 1 kHz, 1 Vpp tone | 317 | 383 | 256 | 227 | 433 | 600 |
+| range raised to 40 kHz on a zero crossing of a 1 kHz, 1 Vpp tone | 50 | 62 | 33 | 29 | 71 | 160 |
+
+The ready bench (logic_bench) runs aaf_ctrl around the model with the
+committed parameter files of all five corners, and fails a settling that
+comes less than 20% inside its delay. With the 10 kHz count cut to 450 in
+a scratch copy it failed on the slow_cold and fast_hot_rc_slow files
+(`signoff sim signoff/aaf.toml ctrl_bench` at commit d5cd0bf).
 
 ## 6. Use
 
@@ -213,7 +226,7 @@ following table.
 | `make ctrl-reset`, `make ctrl-flow` | Run the reset test of aaf_ctrl under Icarus and its stock OpenROAD flow into `build/ctrl_flow` |
 | `make plots` | Draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/aaf` and the INT1 layout |
 | `make spectrum` | Samples the model at 200 kS/s with an in-band tone and an aliasing tone in each range, prints the levels and draws `doc/model_spectrum.png` |
-| `bash .ci/run` | What CI runs on a clean clone |
+| `bash .ci/run` | What CI runs on a clean clone (17 minutes on 8 cores at commit 119461f) |
 
 ## 7. Tools
 
