@@ -192,10 +192,11 @@ take 30 fixed seeds at tt.
 The figures in this section come from one run of ``signoff run
 signoff/aaf.toml --release`` at commit 119461f, after CI had passed on the
 same commit, which ended ``SIGNOFF PASS`` with all 46 binding rows met and
-all five planted faults caught. Two of the four stretch rows are missed. INT1 is its extracted layout in every bench, and
-INT2, INT3 and the bias tree are schematics with estimated wire loads.
-Typical is tt, and minimum and maximum are over the five corners, or over
-the 30 mismatch samples where a figure is marked so. The limits are the specification's.
+all five planted faults caught. Two of the four stretch rows are missed.
+INT1 is its extracted layout in every bench, and INT2, INT3 and the bias
+tree are schematics with estimated wire loads. Typical is tt, and minimum
+and maximum are over the five corners, or over the 30 mismatch samples
+where a figure is marked so. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -384,8 +385,10 @@ Each op-amp holds a start-up aid that turns its second stage on while the
 output common mode sits near vss. Without it the filter can hold every
 output at vss, with each Miller capacitor charged to its drive level, and
 at slow_cold it stays there. The common-mode recovery from that state is
-the row ``Common-mode recovery from the held all-low state``, which fails
-with the aid tied off (section 4 of the README lists the planted faults).
+the row ``Common-mode recovery from the held all-low state``. With the aid
+tied off as a planted fault, the same run reads 100 us at slow_cold, the
+whole length of the case (section 4 of the README lists the planted
+faults).
 
 The response of both ranges at the five corners is shown below.
 
@@ -407,8 +410,9 @@ Power-down turns off the bias tree and the three op-amps, and leaves the
 capacitor groups connected. With the op-amps off, the resistor network
 holds each state at its DC point for the applied input, and the filter
 settles from there on release. With 0.5 V in at tt this point is -74 mV
-on y1, -85 mV on y2 and +29 mV at the output (model bench at tt, held state
-of the transistor filter with INT1 extracted). A range change connects or removes
+on y1, -85 mV on y2 and +29 mV at the output (model bench at tt in the run
+of section 4, transistor filter with INT1 extracted). A range change
+connects or removes
 uncharged groups. Going to the 10 kHz range leaves each state at a quarter
 of its value, and the slowest pole pair (-0.315 +- j1.050 times the edge
 frequency) then sets the settling. The analog path settles on its own, and
@@ -545,8 +549,9 @@ gain-bandwidth at the range's edge, its input capacitance, its output
 swing, its input-referred noise from a ``.noise`` run of the block, and the
 integrating and coupling capacitance read from the current into the
 virtual-ground port. It also measures the held state in power-down and the
-spread of the op-amp's input offset over 30 mismatch draws (0.66 mV sigma
-at every corner). INT1's values are those of its extraction, which
+spread of the op-amp's input offset over 30 mismatch draws of the
+schematic op-amp (0.66 mV sigma at every corner, model bench in the run of
+section 4). INT1's values are those of its extraction, which
 includes the metal4 term of section 7. The files for all five corners are
 committed in model/params/ and are rewritten by ``make model-params``. The
 row model_params_current fails when a committed file differs from the
@@ -647,8 +652,8 @@ banks and their switches. ``signoff run signoff/aaf_int1.toml`` ended
 
 Magic's extraction counts the metal4 lead over each MIM's bottom plate as
 capacitance between the plates, 65.4 fF per 27.24 um integrating unit
-(4.4%) and 10.5 fF per 10.54 um Cc13 unit (4.6%), read from a lone unit of
-each size. In silicon the top plate shields it. Every extracted
+(4.4%) and 10.5 fF per 10.54 um Cc13 unit (4.6%), read from a scratch
+extraction of a lone unit of each size outside CI. In silicon the top plate shields it. Every extracted
 capacitance quoted for INT1 includes this term, so its MIMs are simulated
 about 4.4% high in both ranges alike. The ratios hold, and INT1's
 unity-gain frequency reads about 4% low.

@@ -153,12 +153,15 @@ compensated again (1.9).
 -----------------------------------------------------------------
 
 With the CMFB on unit ratios the start-up aid was once judged unneeded,
-because the latch bench recovered within 2.9 us with the aid tied off. That
-bench left every Miller node and INT1's drive nodes at 0 V. The nulling
+because the latch bench recovered within 2.9 us at slow_cold with the aid
+tied off (schematic INT1, before the fix). That bench left every Miller node and INT1's drive nodes at 0 V. The nulling
 transistor then joined each drive node to a discharged 2.7 pF Miller
 capacitor, pulled it down and started the second stage by accident. In the
 state that holds itself, each Miller node sits at its drive level, and from
-there the op-amp without its aid stays latched at slow_cold. The aid is
+there the op-amp without its aid stays latched at slow_cold: with the aid
+tied off in a scratch copy, every output stayed at vss for the whole
+100 us, against 1.86 us with the aid (``signoff sim signoff/aaf.toml latch
+--corner slow_cold`` at commit 226a9ef, INT1 extracted). The aid is
 needed and stays in every op-amp. The latch case now starts from the held
 state (4.10), and the planted fault that ties the aid off is caught by the
 startup_latch row.
@@ -280,6 +283,18 @@ start at their own levels. The bench writes each set level to a file, and
 its post script fails unless every set node starts within a few mV of its
 level, so an ``.ic`` that ngspice drops cannot pass unseen.
 
+4.11 Range change on the fast phase of the tone
+-----------------------------------------------
+
+The startup bench lowered the range at 1 ms, on a zero crossing of its
+1 kHz tone. The derivation at nominal RC gives 199 us to settle from that
+phase against 309 us from a peak, so the bench read about a third short
+(worst 285 us at fast_hot_rc_slow in the sign-off run at commit b404e70).
+The range now falls on a peak of the tone, and the worst settling is
+433 us at fast_hot_rc_slow (release run at commit 119461f, INT1
+extracted), still within the 500 us that the row allows. The new range-up
+case rises on a zero crossing, the slowest phase in that direction.
+
 5. Layout
 =========
 
@@ -348,9 +363,10 @@ its own track.
 The Cc13 banks of the drawn INT1 reused the switch columns of the 6 pF
 integrating groups (series gates 5/10 um), and each unit riser ran 1.2 um
 from the top riser. Each off unit then coupled 4 to 4.5 fF into the
-virtual ground, which adds to Cc13 in the 40 kHz range only, and the
-in-place Cc13 was 971.1 fF against four times 254.7 fF (a step of 3.812,
-4.7% short of 4:1) in the model bench at tt. The coupling-step row took
+virtual ground in the extraction, which adds to Cc13 in the 40 kHz range
+only, and the in-place Cc13 was 971.1 fF against four times 254.7 fF (a
+step of 3.812, 4.7% short of 4:1) in the tt parameter file that the model
+bench wrote before the repair (INT1 extracted). The coupling-step row took
 its figure from a lone schematic bank and read 0.0036%.
 
 The row now takes the in-place steps of Cc13 in the drawn INT1 and of Cc31
@@ -359,15 +375,16 @@ derivation writes into the bank parameters: series gates of 1/2 um for
 Cc13's 228 fF units and 2/4 um for Cc31's 437 fF units, which settle a
 unit in about 3 ns at slow_cold. A 0.3 um vss strip on metal2 runs between
 each top riser and the next unit riser. Each off unit now couples 1.3 fF
-into the virtual ground, and the step is within 0.50% to 0.66% of 4:1 over
+into the virtual ground in the extraction at commit 37406e1, and the step is within 0.50% to 0.66% of 4:1 over
 the five corners (``signoff sim signoff/aaf.toml model`` at each corner at
 commit 37406e1, INT1 extracted). Cc31's step in the schematic INT3 is
 within 0.02%.
 
 The plan budgets the range switches at 3 kOhm at slow_cold, a figure set
 for the 6 pF groups from a phase of at most 2 mrad per integrator. The
-Cc13 series gate is 12.3 kOhm and Cc31's 6.1 kOhm at slow_cold, but on
-their small units the time constant is 2.8 ns, which is 0.18 mrad at the
+Cc13 series gate is 12.3 kOhm and Cc31's 6.1 kOhm at slow_cold (a
+scratch ngspice operating point of the schematic gates at ss, 1.62 V and
+-20 C, outside CI), but on the small units the time constant is 2.8 ns, which is 0.18 mrad at the
 10 kHz edge on the switched part of Cc13 (the 40 kHz range has no switch
 in the coupling path). This is below the integrating groups' own
 0.59 mrad, so the phase budget holds.
@@ -417,15 +434,15 @@ first. The next CI run (commit 63813bb) ran all 322 tests.
 6.4 Metal4 over each MIM counted as plate capacitance
 -----------------------------------------------------
 
-Magic's extraction of a lone 27.24 um MIM unit, with the layout's own
-settings, gives 65.4 fF between its plates beyond the device (10.5 fF for a
+A scratch extraction of a lone 27.24 um MIM unit, with Magic and the
+layout's own settings and outside CI, gives 65.4 fF between its plates beyond the device (10.5 fF for a
 10.54 um Cc13 unit), from the
 metal4 lead over the metal3 bottom plate inside the capacitor. In silicon
 the top plate shields it. Every MIM of the drawn INT1 is therefore
 simulated about 4.4% high, in both ranges alike, so the ratios hold and
 INT1's unity-gain frequency reads about 4% low. Of the 0.31 pF once
-quoted as wiring on INT1's C0 in the 40 kHz range, 0.26 pF is this term,
-and the wiring proper is about 50 fF. The extraction is used as it stands,
+quoted as wiring on INT1's C0 in the 40 kHz range (6.1), 0.26 pF is this
+term, and the wiring proper is about 50 fF. The extraction is used as it stands,
 which errs on the slow side, and the datasheet quotes the term wherever it
 quotes an extracted capacitance.
 
@@ -433,16 +450,20 @@ quotes an extracted capacitance.
 -------------------------------------------
 
 The first model took each op-amp's offset from a nominal run, about
-1e-13 V, against 0.14 to 4.73 mV on transistors in the mismatch samples,
+1e-13 V, against 0.14 to 4.73 mV on transistors in the mismatch samples
+(sign-off run at commit b404e70, INT1 extracted),
 and it had no noise and no output limit. A chip simulation with it saw an
 ideal filter. The model bench now measures each integrator's input offset
 in the filter's own operating point, each integrator's input-referred
 noise from a ``.noise`` run of its block and each op-amp's output swing at
 the corner. The model adds the noise from a seeded generator
 (``+aaf_seed=N``, off with ``+aaf_noise=0``) and clips each output at the
-swing. A mismatch sample's offsets are written to its own parameter file,
-and the model_offset row compares the model's output offset with the
-transistor filter's in the same sample.
+swing. The bench also measures the offset's spread over 30 mismatch draws
+of the op-amp, and ``+aaf_seed=N`` draws each op-amp's offset from it,
+while ``+aaf_vosK_sigma`` and ``+aaf_vosK_mv`` set one op-amp's offset. In a
+mismatch sample the bench writes that sample's offsets to its own
+parameter file, and the model_offset row compares the model's output
+offset with the transistor filter's in the same sample.
 
 6.6 Power-down that discharged the model
 ----------------------------------------
@@ -452,10 +473,30 @@ filter does not do this: with the op-amps off, each output sits at the
 resistor network's DC point for the applied input (y1 -74 mV, y2 -85 mV
 and the output +29 mV with 0.5 V in at tt), and the release starts from
 there. The model's release settled about 10% early (440 us against 485 us
-at fast_hot_rc_slow). The model bench now measures the held state as a gain
+at fast_hot_rc_slow, figures of finding 21 in the review record). The model bench now measures the held state as a gain
 from the input to each state in power-down, the model holds that state,
 and the model_release row compares its settling after release with the
-transistors' at every corner.
+transistors' at every corner. In the release run at commit 119461f the
+model settles within 1.48% of the transistors at every corner and within
+0.65% at fast_hot_rc_slow.
+
+6.7 Garbled plusargs read as numbers
+------------------------------------
+
+Under Verilator, ``$sscanf`` with ``%f`` or ``%d`` reads the leading number
+of a string and ignores the rest, so ``+aaf_seed=5x`` ran with seed 5 and
+``+aaf_vos1_mv=1.2.3`` with 1.2 mV, without a word. The model now checks
+each plusarg's text by hand and stops the run on any value that does not
+read as a number from end to end.
+
+6.8 Held-state test blind to a sign
+-----------------------------------
+
+The first tests of the held power-down state checked the output at the
+instant of release, and a sign error planted in the held virtual grounds
+passed them. A test now solves the release in the time domain from every
+held state and compares the model's output with it at four times after
+release.
 
 7. Ready logic
 ==============
@@ -478,10 +519,13 @@ and each wait for ready starts 1 ns after its event.
 The ready bench ran the model with the tt and slow_cold parameter files,
 while the worst transistor settling after pd release, 485 us of the 600 us
 delay, comes at fast_hot_rc_slow. A count of 450 would have passed the
-bench. The ready_delay rows also allowed settling up to the delay itself,
+bench (finding 22 in the review record). The ready_delay rows also allowed settling up to the delay itself,
 so the 20% margin was written down but never held. The model bench now
 writes a parameter file at each of the five corners, which is committed
 with a row that fails when a file no longer matches the bench's figures.
 The ready bench runs every corner's file, and the ready_delay rows hold
 each settling below the delay divided by 1.2. A transistor case raises rng
-to the 40 kHz range under a 1 kHz tone, with its own row.
+to the 40 kHz range under a 1 kHz tone, with its own row. With the 10 kHz
+count cut to 450 in a scratch copy, the ready bench now fails on the
+slow_cold and fast_hot_rc_slow files (``signoff sim signoff/aaf.toml
+ctrl_bench`` at commit d5cd0bf).
