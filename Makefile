@@ -7,11 +7,11 @@ XSCHEM  ?= xschem
 SIGNOFF ?= signoff
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS    = aaf_ota aaf_bank aaf_intbank aaf_bias
+CELLS    = aaf_ota aaf_bank aaf_intbank aaf_bias aaf_rtrim aaf_trimdrv
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LVS_CELLS = aaf_ota aaf_bank aaf_intbank
 LVS_NETLISTS = $(LVS_CELLS:%=build/netlist/lvs/%.spice)
-BENCHES  = ac noise offset power thd tran stab startup sample
+BENCHES  = ac noise offset power thd tran stab startup range sample
 
 .PHONY: all netlists values model ctrl-bench test typical crossings signoff clean
 .DELETE_ON_ERROR:
@@ -153,7 +153,7 @@ typical: netlists values
 # time, each into its own folder. The table in build/crossings.md records
 # every row, met or not, and every printed figure.
 CROSSINGS         = fast_cold_low_supply fast_hot_low_supply slow_hot slow_hot_rc_fast fast_cold_rc_slow
-CROSSING_BENCHES  = stab startup ac tran thd noise
+CROSSING_BENCHES  = stab startup range ac tran thd noise trim
 
 # CROSSING_JOBS runs go at once, and the mismatch seeds of the start-up case
 # share as many.

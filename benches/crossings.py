@@ -10,7 +10,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 ROW = re.compile(r"^row (\S+), (.*)$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class CrossingError(Exception):

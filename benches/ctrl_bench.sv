@@ -13,7 +13,7 @@ module ctrl_bench;
     localparam real PI         = 3.141592653589793;
     localparam real AMPLITUDE  = 0.5;
     localparam real TONE_HZ    = 1000.0;
-    localparam real TOLERANCE  = 0.5e-3;
+    localparam real TOLERANCE  = 1.0 / 2048.0;   // half an LSB at 1 V full scale
     localparam real WATCH_NS   = 100.0;
     localparam real WARMUP_NS  = 3.0e6;
     localparam real HOLD_NS    = 100.0e3;

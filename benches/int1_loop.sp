@@ -12,6 +12,8 @@ INT1 loop gains in both ranges with its real loads
 .include ../spice/aaf_passives.spice
 .include ../build/netlist/aaf_bank.spice
 .include ../build/netlist/aaf_bias.spice
+.include ../build/netlist/aaf_rtrim.spice
+.include ../build/netlist/aaf_trimdrv.spice
 
 * ---------------------------------------------------------------- controls
 .param rngv = 1
@@ -32,6 +34,21 @@ rrng   rngs  rng    1k
 vpd    pd    0      0
 xbias  vdd 0 ibias pd ib1 ib2 ib3  aaf_bias
 
+* ---------------------------------------------------------------- trim bus
+* The resistors' gates at the nominal code, from a driver of their own
+.param trim_code = 13
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+vtrim4 trim4 0      {trim_bit4*vdd}
+vtrim3 trim3 0      {trim_bit3*vdd}
+vtrim2 trim2 0      {trim_bit2*vdd}
+vtrim1 trim1 0      {trim_bit1*vdd}
+vtrim0 trim0 0      {trim_bit0*vdd}
+xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_trimdrv
+
 * ---------------------------------------------------------------- INT1
 xint1  vdd 0 ib1 pd vcm rng vg1p vg1m a1p a1m o1p o1n y1p y1n ag ag  aaf_int1
 
@@ -50,16 +67,16 @@ r1sp   ag    s1inp  5k
 r1sn   ag    s1inn  5k
 c1wp   s1inp 0      20f
 c1wn   s1inn 0      20f
-x1rip  s1inp vg1p 0  aaf_rin
-x1rin  s1inn vg1m 0  aaf_rin
-x1r11p y1p   vg1m 0  aaf_r11
-x1r11n y1n   vg1p 0  aaf_r11
-x1r12p ag    vg1m 0  aaf_r12
-x1r12n ag    vg1p 0  aaf_r12
+x1rip  s1inp vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_rin
+x1rin  s1inn vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_rin
+x1r11p y1p   vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r11
+x1r11n y1n   vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r11
+x1r12p ag    vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
+x1r12n ag    vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
 
 * loads: R21 into INT2, INT3's coupling bank
-x1r21p y1p   ag   0  aaf_r21
-x1r21n y1n   ag   0  aaf_r21
+x1r21p y1p   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
+x1r21n y1n   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
 x1kp   vdd 0 rng y1p ag  aaf_cc31
 x1kn   vdd 0 rng y1n ag  aaf_cc31
 

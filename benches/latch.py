@@ -8,8 +8,11 @@ import sys
 from measure import MeasureError, OUTPUT_NODES, VCM_NODE, data_dir, print_figures, read_named
 from settle import CM_TOLERANCE, START_LEVEL, settle_time, worst_deviation
 
-RANGES = (("10k", "latch_rng0.dat"), ("40k", "latch_rng1.dat"))
-LEVELS_FILE = "latch_levels.txt"
+RANGES = (
+    ("10k",  "latch_rng0.dat",  "latch_levels_rng0.txt"),
+    ("40k",  "latch_rng1.dat",  "latch_levels_rng1.txt"),
+)
+FIRST_POINT = 1e-9
 
 
 def read_levels(path):
@@ -37,30 +40,35 @@ def read_levels(path):
 
 def start_error(path, time, columns, levels):
     """Worst first-sample distance from its set level; a node off by more than START_LEVEL fails."""
+    # With uic the record has no point at 0 s, so the first solved point
+    # stands for the start and must come before the aid can move anything.
+    if time[0] > FIRST_POINT:
+        raise MeasureError(f"{path}: first point at {1e9 * time[0]:.3g} ns, "
+                           f"later than {1e9 * FIRST_POINT:g} ns, so the set levels cannot be checked")
     worst = 0.0
     for node, level in levels.items():
         error = abs(float(columns[node][0]) - level)
         if error > START_LEVEL:
             raise MeasureError(f"{path}: {node} starts at {columns[node][0]:.4g} V, "
-                               f"not at its set level of {level:.4g} V, so the initial condition was not taken")
+                               f"not at its set level of {level:.4g} V, so its initial condition was not taken or did not hold")
         worst = max(worst, error)
     return worst
 
 
 def latch_report(folder):
-    levels = read_levels(folder / LEVELS_FILE)
     outputs = [node for _, positive, negative in OUTPUT_NODES for node in (positive, negative)]
-    names = list(dict.fromkeys([VCM_NODE, *outputs, *levels]))
     report, start_errors = {}, []
-    for name, file in RANGES:
+    for name, file, levels_file in RANGES:
+        levels = read_levels(folder / levels_file)
+        names = list(dict.fromkeys([VCM_NODE, *outputs, *levels]))
         time, columns = read_named(folder / file, "time", names)
         vcm = columns[VCM_NODE]
         common = [(columns[positive] + columns[negative]) / 2 - vcm for _, positive, negative in OUTPUT_NODES]
         deviation = worst_deviation(common)
         start_errors.append(start_error(folder / file, time, columns, levels))
-        report[f"latch_start_{name}_mv"] = 1e3 * float(deviation[0])
+        report[f"latch_peak_{name}_mv"] = 1e3 * float(max(deviation))
         report[f"latch_settle_{name}_us"] = 1e6 * settle_time(time, deviation, CM_TOLERANCE, float(time[0]))
-    report["latch_settle_us"] = max(report[f"latch_settle_{name}_us"] for name, _ in RANGES)
+    report["latch_settle_us"] = max(report[f"latch_settle_{name}_us"] for name, *_ in RANGES)
     report["latch_ic_error_mv"] = 1e3 * max(start_errors)
     return report
 

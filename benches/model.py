@@ -32,7 +32,7 @@ RELEASE_INPUT = 0.5
 RELEASE_AT = 20e-6
 RELEASE_SPAN = 700e-6
 RELEASE_STEP = 0.2e-6
-SETTLE_TOLERANCE = 0.5e-3
+SETTLE_TOLERANCE = 1.0 / 2**10 / 2
 
 PARAMS_DIR = ROOT / "model/params"
 
@@ -45,6 +45,12 @@ BANKS = {"int": "aaf_cint", "13": "aaf_cc13", "31": "aaf_cc31"}
 RANGE_INDEX = {"10k": 0, "40k": 1}
 EDGE_HZ = {"10k": 10e3, "40k": 40e3}
 RANGE_STEP = 4.0
+
+# Every resistor cell takes the trim bus, which each deck's own driver holds
+# at the nominal code
+TRIM_CODE = 13
+TRIM_BITS = 5
+TRIM_BUS = "vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -146,6 +152,13 @@ def need(figures, names, label):
     return [figures[name] for name in names]
 
 
+def trim_driver():
+    lines = [f"vtrim{bit} trim{bit} 0 {'{vdd}' if TRIM_CODE >> bit & 1 else '0'}"
+             for bit in range(TRIM_BITS - 1, -1, -1)]
+    lines.append("xtrim vdd 0 trim4 trim3 trim2 trim1 trim0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 aaf_trimdrv")
+    return lines
+
+
 # ---------------------------------------------------------------- passives
 # Each chain from vcm + 0.1 V into an ammeter at vcm. Each bank driven on its
 # bottom plate with the top held at vcm (transfer), and on its top plate with
@@ -158,10 +171,10 @@ def passives_body():
         "vcmx  vcm 0 {vcm_level}",
         "vlow  rlo 0 0",
         "vhigh rhi 0 {vdd}",
-    ]
+    ] + trim_driver()
     for name, cell in CHAINS.items():
         lines += [f"va_{name} a_{name} 0 {{vcm_level + 0.1}}",
-                  f"x_{name} a_{name} b_{name} 0 {cell}",
+                  f"x_{name} a_{name} b_{name} {TRIM_BUS} {cell}",
                   f"vb_{name} b_{name} vcm 0"]
     for name, cell in BANKS.items():
         for rv, rail in (("0", "rlo"), ("1", "rhi")):
@@ -260,7 +273,7 @@ def integrator_lines(k, spec):
         src_p, src_n = f"{s}xp", f"{s}xn"
     else:
         src_p, src_n = f"{s}p", f"{s}n"
-    lines += [f"xd{k}p {src_p} {n}p 0 {spec['drive']}", f"xd{k}n {src_n} {n}m 0 {spec['drive']}"]
+    lines += [f"xd{k}p {src_p} {n}p {TRIM_BUS} {spec['drive']}", f"xd{k}n {src_n} {n}m {TRIM_BUS} {spec['drive']}"]
 
     # Other inputs, crossed where the state equations subtract
     for index, (cell, far) in enumerate(spec["inputs"]):
@@ -268,9 +281,9 @@ def integrator_lines(k, spec):
         if cell == "feedback":
             lines += [f"rf{k}p {y}p {n}m {HOLD_OHM:g} noisy=0", f"rf{k}n {y}n {n}p {HOLD_OHM:g} noisy=0"]
         elif far == "self":
-            lines += [f"{name}p {y}p {n}m 0 {cell}", f"{name}n {y}n {n}p 0 {cell}"]
+            lines += [f"{name}p {y}p {n}m {TRIM_BUS} {cell}", f"{name}n {y}n {n}p {TRIM_BUS} {cell}"]
         else:
-            lines += [f"{name}p vcm {n}m 0 {cell}", f"{name}n vcm {n}p 0 {cell}"]
+            lines += [f"{name}p vcm {n}m {TRIM_BUS} {cell}", f"{name}n vcm {n}p {TRIM_BUS} {cell}"]
 
     # Stages driven from this output
     for index, cell in enumerate(spec["loads"]):
@@ -280,7 +293,7 @@ def integrator_lines(k, spec):
         elif cell.startswith("aaf_cc"):
             lines += [f"{name}p vdd 0 rng {y}p vcm {cell}", f"{name}n vdd 0 rng {y}n vcm {cell}"]
         else:
-            lines += [f"{name}p {y}p vcm 0 {cell}", f"{name}n {y}n vcm 0 {cell}"]
+            lines += [f"{name}p {y}p vcm {TRIM_BUS} {cell}", f"{name}n {y}n vcm {TRIM_BUS} {cell}"]
     lines.append(f".nodeset v({y}p)={{vcm_level}} v({y}n)={{vcm_level}} "
                  f"v({g}p)={{vcm_level}} v({g}m)={{vcm_level}}")
     return lines
@@ -304,7 +317,7 @@ def integrators_body():
         "vpd   pd 0 0",
         "vrng  rng 0 {rngv*vdd}",
         "xbias vdd 0 ibias pd ib1 ib2 ib3 aaf_bias",
-    ]
+    ] + trim_driver()
     for k, spec in INTEGRATORS.items():
         lines += integrator_lines(k, spec)
     lines += [".control", "set num_threads=1"]
@@ -604,6 +617,31 @@ def release_settling(time, output):
     return settle_time(time, output - output[-1], SETTLE_TOLERANCE, RELEASE_AT)
 
 
+def envelope_settling(time, output):
+    """Time after release at which the envelope of a ringing error falls to
+    SETTLE_TOLERANCE, interpolated in log amplitude between the last peak
+    above the band and the next peak. A tail that does not ring back gives
+    the crossing itself."""
+    time = np.asarray(time, dtype=float)
+    error = np.abs(np.asarray(output, dtype=float) - float(output[-1]))
+    crossing = release_settling(time, output)
+    after = np.nonzero(time >= RELEASE_AT)[0]
+    inner = after[(after > 0) & (after < len(error) - 1)]
+    peaks = inner[(error[inner] >= error[inner - 1]) & (error[inner] > error[inner + 1])]
+    above = peaks[error[peaks] > SETTLE_TOLERANCE]
+    if len(above) == 0:
+        return crossing
+    later = peaks[peaks > above[-1]]
+    if len(later) == 0:
+        return crossing
+    first, second = above[-1], later[0]
+    drop = math.log(error[first] / error[second])
+    if drop <= 0.0:
+        return crossing
+    fraction = math.log(error[first] / SETTLE_TOLERANCE) / drop
+    return float(time[first] + fraction * (time[second] - time[first]) - RELEASE_AT)
+
+
 def read_sweep(path):
     if not path.is_file():
         raise MeasureError(f"{path.name}: not written")
@@ -789,7 +827,7 @@ def offset_report(levels, modelled):
 def release_report(records, modelled):
     """Settling after power-down release, model against transistors, both ranges."""
     report = {}
-    errors = []
+    errors, crossings = [], []
     for range_name in RANGE_NAMES:
         time, states = records[range_name]
         transistor = release_settling(time, states["y3"])
@@ -799,8 +837,18 @@ def release_report(records, modelled):
             raise MeasureError(f"release in the {range_name} range: the transistors never leave the band")
         report[f"settle_{range_name}_us"] = 1e6 * transistor
         report[f"settle_model_{range_name}_us"] = 1e6 * settled
-        errors.append(100.0 * abs(settled / transistor - 1.0))
+
+        # The crossing jumps by half a ringing period when the band falls
+        # between the two tails' last peaks, which a 1% difference in their
+        # amplitude can do, so the row compares the envelopes' crossings.
+        envelope = envelope_settling(time, states["y3"])
+        envelope_model = envelope_settling(model_time, model_output)
+        report[f"envelope_{range_name}_us"] = 1e6 * envelope
+        report[f"envelope_model_{range_name}_us"] = 1e6 * envelope_model
+        errors.append(100.0 * abs(envelope_model / envelope - 1.0))
+        crossings.append(100.0 * abs(settled / transistor - 1.0))
     report["release_error_pct"] = max(errors)
+    report["release_crossing_error_pct"] = max(crossings)
     return report
 
 
@@ -855,14 +903,20 @@ def is_mismatch_sample(header):
 # ----------------------------------------------------------------------------
 
 
-def bench():
+def command_environment():
+    """Run folder, corner header, cell netlist and corner name that signoff
+    gives a command bench."""
     folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else None
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if folder is None or not header or not netlist:
         raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "corner")
+
+
+def bench():
+    folder, header, netlist, corner = command_environment()
     ratio, nominal = load_design()
-    corner = os.environ.get("SIGNOFF_CORNER", "corner")
     sample = is_mismatch_sample(header)
 
     passives = run_spice(folder, "passives", deck_text(

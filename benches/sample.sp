@@ -35,6 +35,18 @@ rrng   rngs  rng    1k
 vpd    pds   0      0
 rpd    pds   pd     1k
 
+* nominal trim code 13
+vtrim4 trims4 0     0
+vtrim3 trims3 0     {vdd}
+vtrim2 trims2 0     {vdd}
+vtrim1 trims1 0     0
+vtrim0 trims0 0     {vdd}
+rtrim4 trims4 trim4 1k
+rtrim3 trims3 trim3 1k
+rtrim2 trims2 trim2 1k
+rtrim1 trims1 trim1 1k
+rtrim0 trims0 trim0 1k
+
 * ---------------------------------------------------------------- source
 vinp   srcp  0      {vdd/2+vdiff/2}
 vinn   srcn  0      {vdd/2-vdiff/2}
@@ -42,7 +54,7 @@ rsp    srcp  inp    5k
 rsn    srcn  inn    5k
 
 * ---------------------------------------------------------------- filter
-xdut   vdd 0 inp inn outp outn vcm ibias rng pd  aaf_top
+xdut   vdd 0 inp inn outp outn vcm ibias rng pd trim4 trim3 trim2 trim1 trim0  aaf_top
 
 * An operating point can settle with every output at vss, so each state
 * starts from vcm.

@@ -35,6 +35,21 @@ rrng   rngs  rng    1k
 vpd    pd    0      0
 xbias  vdd 0 ibias pd ib1 ib2 ib3  aaf_bias
 
+* ---------------------------------------------------------------- trim bus
+* The resistors' gates at the nominal code, from a driver of their own
+.param trim_code = 13
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+vtrim4 trim4 0      {trim_bit4*vdd}
+vtrim3 trim3 0      {trim_bit3*vdd}
+vtrim2 trim2 0      {trim_bit2*vdd}
+vtrim1 trim1 0      {trim_bit1*vdd}
+vtrim0 trim0 0      {trim_bit0*vdd}
+xtrim  vdd 0 trim4 trim3 trim2 trim1 trim0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_trimdrv
+
 * ---------------------------------------------------------------- INT1
 xint1  vdd 0 ib1 pd vcm rng vg1p vg1m a1p a1m o1p o1n y1p y1n ag ag  aaf_int1
 
@@ -53,16 +68,16 @@ r1sp   ag    s1inp  5k
 r1sn   ag    s1inn  5k
 c1wp   s1inp 0      20f
 c1wn   s1inn 0      20f
-x1rip  s1inp vg1p 0  aaf_rin
-x1rin  s1inn vg1m 0  aaf_rin
-x1r11p y1p   vg1m 0  aaf_r11
-x1r11n y1n   vg1p 0  aaf_r11
-x1r12p ag    vg1m 0  aaf_r12
-x1r12n ag    vg1p 0  aaf_r12
+x1rip  s1inp vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_rin
+x1rin  s1inn vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_rin
+x1r11p y1p   vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r11
+x1r11n y1n   vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r11
+x1r12p ag    vg1m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
+x1r12n ag    vg1p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
 
 * loads: R21 into INT2, INT3's coupling bank
-x1r21p y1p   ag   0  aaf_r21
-x1r21n y1n   ag   0  aaf_r21
+x1r21p y1p   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
+x1r21n y1n   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
 x1kp   vdd 0 rng y1p ag  aaf_cc31
 x1kn   vdd 0 rng y1n ag  aaf_cc31
 
@@ -82,18 +97,18 @@ i2cp   y2p   0      dc 0 ac {cmi}
 i2cn   y2n   0      dc 0 ac {cmi}
 
 * inputs: y1, y3
-x2r21p ag    vg2p 0  aaf_r21
-x2r21n ag    vg2m 0  aaf_r21
-x2r23p ag    vg2m 0  aaf_r23
-x2r23n ag    vg2p 0  aaf_r23
+x2r21p ag    vg2p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
+x2r21n ag    vg2m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r21
+x2r23p ag    vg2m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r23
+x2r23n ag    vg2p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r23
 r2dcp  y2p   vg2m   10meg
 r2dcn  y2n   vg2p   10meg
 
 * loads: R12 into INT1, R32 into INT3
-x2r12p y2p   ag   0  aaf_r12
-x2r12n y2n   ag   0  aaf_r12
-x2r32p y2p   ag   0  aaf_r32
-x2r32n y2n   ag   0  aaf_r32
+x2r12p y2p   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
+x2r12n y2n   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r12
+x2r32p y2p   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r32
+x2r32n y2n   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r32
 
 * ---------------------------------------------------------------- INT3
 xint3  vdd 0 ib3 pd vcm rng vg3p vg3m a3p a3m o3p o3n y3p y3n ag ag  aaf_int3
@@ -109,14 +124,14 @@ i3cp   y3p   0      dc 0 ac {cmi}
 i3cn   y3n   0      dc 0 ac {cmi}
 
 * inputs: y2, own feedback
-x3r32p ag    vg3p 0  aaf_r32
-x3r32n ag    vg3m 0  aaf_r32
-x3r33p y3p   vg3m 0  aaf_r33
-x3r33n y3n   vg3p 0  aaf_r33
+x3r32p ag    vg3p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r32
+x3r32n ag    vg3m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r32
+x3r33p y3p   vg3m vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r33
+x3r33n y3n   vg3p vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r33
 
 * loads: R23 into INT2, INT1's coupling bank, the converter
-x3r23p y3p   ag   0  aaf_r23
-x3r23n y3n   ag   0  aaf_r23
+x3r23p y3p   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r23
+x3r23n y3n   ag   vdd 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0  aaf_r23
 x3kp   vdd 0 rng y3p ag  aaf_cc13
 x3kn   vdd 0 rng y3n ag  aaf_cc13
 c3lp   y3p   0      4p

@@ -1,4 +1,4 @@
-Vetleap start-up, power-down release and range change
+Vetleap start-up and power-down release
 * ----------------------------------------------------------------------------
 * startup.sp            Start-up and settling of the whole filter
 * ----------------------------------------------------------------------------
@@ -9,13 +9,14 @@ Vetleap start-up, power-down release and range change
 .include aaf_fixture.spice
 
 * ---------------------------------------------------------------- source
-* vdiff is a DC differential input, atone the 1 kHz amplitude per side
+* vdiff is a DC differential input, atone the tone's amplitude per side
 .param vdiff = 0
 .param atone = 0
+.param ftone = 1k
 vinp   srcp  tonep  pwl(0 {vstart*(vcm_level+vdiff/2)} {tramp} {vcm_level+vdiff/2})
 vinn   srcn  tonen  pwl(0 {vstart*(vcm_level-vdiff/2)} {tramp} {vcm_level-vdiff/2})
-vtonep tonep 0      sin(0 {atone}  1k)
-vtonen tonen 0      sin(0 {-atone} 1k)
+vtonep tonep 0      sin(0 {atone}  {ftone})
+vtonen tonen 0      sin(0 {-atone} {ftone})
 
 .control
 set num_threads=1
@@ -69,48 +70,12 @@ foreach rv 0 1
   alterparam vdiff = 0.5
   alterparam pdv = 1
   alterparam pdstep = -1
+  alterparam tpd = 20u
   alterparam wpd = 1
   reset
   tran 0.2u 700u
-  wrdata startup_pd_release_rng{$rv}.dat v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn)
+  wrdata startup_pd_release_rng{$rv}.dat v(vcm) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn) v(pd) v(vdd)
 end
-
-* ---------------------------------------------------------------- range change under a tone
-* 1 kHz at 1 Vpp differential. rng falls at 1.25 ms, on a peak of the tone,
-* because that phase settles slowest after a change to the 10 kHz range
-* (309 us against 199 us at a zero crossing, derivation at nominal RC). The
-* reference run stays in the 10 kHz range throughout.
-alterparam vdiff = 0
-alterparam pdv = 0
-alterparam pdstep = 0
-alterparam atone = 0.25
-alterparam rngv = 0
-reset
-tran 0.5u 1.85m
-let vout = v(outp) - v(outn)
-wrdata startup_range_reference.dat vout v(rng) v(vdd)
-alterparam rngv = 1
-alterparam rngstep = -1
-alterparam trng = 1.25m
-reset
-tran 0.5u 1.85m
-let vout = v(outp) - v(outn)
-wrdata startup_range.dat vout v(rng) v(vdd)
-
-* ---------------------------------------------------------------- range change up under a tone
-* rng rises at 500 us, on a zero crossing of the tone, which is the slowest
-* phase in this direction. By then the start of the tone in the 10 kHz
-* range has died away to about 0.05 mV at the slowest RC, and the 40 kHz
-* settling ends well within the 200 us left. The range-down run above is
-* still in the 40 kHz range over these 700 us and serves as the reference,
-* which the post script checks on its rng.
-alterparam rngv = 0
-alterparam rngstep = 1
-alterparam trng = 500u
-reset
-tran 0.5u 700u
-let vout = v(outp) - v(outn)
-wrdata startup_range_up.dat vout v(rng) v(vdd)
 .endc
 
 .end

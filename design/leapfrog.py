@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import functools
 import json
 import math
 import sys
@@ -36,9 +37,65 @@ SOURCE_OHM_PER_SIDE = 5e3
 
 TONE_HZ = 1e3
 TONE_AMPLITUDE_V = 0.5
-SETTLE_ERROR_V = 0.5e-3
+SETTLE_ERROR_V = 1.0 / 2**10 / 2
 RANGE_STEP = 4.0
 SLOW_RC_FACTOR = 1.269
+
+# RC product against nominal where the ready delay is sized. The ac bench
+# puts both -3 dB frequencies of fast_hot_rc_slow about 27% low at code 13,
+# the slowest of the five corners.
+SETTLE_RC_FACTORS = {"tt": 1.0, "slow_cold": SLOW_RC_FACTOR, "fast_hot_rc_slow": 1.37}
+SEARCH_LOW_HZ = 100.0
+SEARCH_STEP_HZ = 25.0
+SEARCH_FINE_HZ = 1.0
+SETTLE_POINTS = 4001
+
+# The worst phase is taken where the last ringing peak stands this far above
+# the band. At the exact worst phase the peak only touches the band, and a
+# few percent of difference between the equations and the transistors would
+# drop it and cut the settling by half a ringing period.
+PEAK_MARGIN = 0.1
+
+# Every resistor is a string of identical units, a fixed part and five
+# binary segments with the largest next to the fixed part. The nominal code
+# puts 41 units in series, which is the derived value.
+TRIM_BITS = 5
+TRIM_NOMINAL_CODE = 13
+TRIM_UNITS_FIXED = 28
+TRIM_SEGMENT_UNITS = (16, 8, 4, 2, 1)
+TRIM_TEMPS_C = (-20.0, 0.0, 27.0, 50.0, 85.0)
+
+# All five gates on add at most this share of the code 0 value at slow_cold.
+# It is half the 1% first used, because the gates' share of the value must
+# spread by less than 0.5% over the five corners. With vcm at vdd/2 the
+# spread at code 0 was 0.88% at 1% (1.05% at slow_cold_rc_fast against 0.17%
+# at fast_hot_rc_slow) and is 0.38% at 0.5%, or 0.52% with vcm 50 mV higher.
+GATE_BUDGET = 0.005
+GATE_GRID_UM = 0.01
+
+# Lag of each cell at code 13 against a plain chain of 41 units at 40 kHz,
+# from the trim bench's block run at tt with the gates of GATE_BUDGET and no
+# lead capacitor (lag_<cell>_code13_mrad). Most of it is the gates' own
+# capacitance, and the bypassed segments and fixed wire loads add more on the
+# longer units. A cap_mim_m3_1 across the fixed part cancels it.
+TRIM_LAG_HZ = 40e3
+
+# Share of that lag that the lead cancels at code 13. The lead grows as
+# 41 / (28 + code) while the gates hardly lag at code 0, so full cancelling
+# left 16 to 18 mrad of lead there, which pulled the 40 kHz edge below the
+# 10 kHz one (ratio 3.916 at code 0 at tt). Three quarters keeps the ripple
+# at code 13 well inside its row and the ratio at code 0 near 3.94.
+TRIM_LEAD_SHARE = 0.75
+
+TRIM_LAG_MRAD = {
+    "aaf_rin": 11.18,
+    "aaf_r11": 11.69,
+    "aaf_r12": 11.29,
+    "aaf_r21": 11.53,
+    "aaf_r23": 12.22,
+    "aaf_r32": 11.01,
+    "aaf_r33": 11.69,
+}
 
 # ----------------------------------------------------------------------------
 # Kit data
@@ -59,11 +116,27 @@ RES_TC2 = 0.122e-5
 RES_TNOM = 30.0
 TEMP_C = 27.0
 
-# cap_mim_m3_1 at tt
+# res_high_po 0.35 um wide at slow_cold (ss, high, -20 C) against tt and
+# 27 C, from the kit in ngspice, the same for 12 um and 30 um units
+RES_SLOW_COLD_FACTOR = 1.079
+
+# Transmission gate of nfet_01v8_lvt (L 0.15) and pfet_01v8_lvt (L 0.35,
+# GATE_P_TO_N times as wide), on-resistance times the nfet width at ss,
+# 1.62 V and -20 C, from the kit in ngspice with 7 um and wider nfets (a
+# 1 um gate is 30% worse). vdd/2 + 50 mV is the worst point of the vcm
+# range, where the nfet's body effect leaves it nearly off.
+GATE_RON_OHM_UM = 10.15e3
+GATE_P_TO_N = 2.0
+
+# cap_mim_m3_1 at tt, and the sides that the kit's generator draws
 MIM_DENSITY_F_PER_UM2 = 2e-15
 MIM_DW_UM = 0.15
+MIM_SIDE_MIN_UM = 2.0
+MIM_SIDE_MAX_UM = 30.0
 
 RES_MODEL = "sky130_fd_pr__res_high_po"
+TRIM_LEAF = "aaf_rtrim"
+TRIM_PORTS = "a b vdd vss t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0"
 CHAINS = [
     ("aaf_rin", "Gin"),
     ("aaf_r11", "G11"),
@@ -348,32 +421,127 @@ def offset_gains(coeff, model):
     return gains
 
 
-def settling_time(model, fp_hz, rc_factor=1.0):
-    """Time for the output error to fall to SETTLE_ERROR_V after 40k to 10k."""
+# Old edge over new edge, and the share of each state that the change keeps.
+# Joining uncharged groups leaves every state at a quarter, while groups that
+# leave take their charge and the rest keep their voltage.
+DIRECTIONS = {
+    "falling": (RANGE_STEP,        1.0 / RANGE_STEP),
+    "rising":  (1.0 / RANGE_STEP,  1.0),
+}
+
+
+def switching_error(model, fp_hz, tone_hz, direction, rc_factor=1.0):
+    """State error against the new range's steady state just after rng
+    switches into the range of fp_hz, as a phasor of the tone."""
+    try:
+        step, kept = DIRECTIONS[direction]
+    except KeyError:
+        raise ValueError(f"direction {direction!r} is neither falling nor rising") from None
+    before = state_response(model, tone_hz / (step * fp_hz) * rc_factor)[:, 0]
+    after = state_response(model, tone_hz / fp_hz * rc_factor)[:, 0]
+    return TONE_AMPLITUDE_V * (kept * before - after)
+
+
+def _last_above(values, level):
+    """Index of the last sample whose magnitude exceeds level, or None."""
+    above = np.nonzero(np.abs(values) > level)[0]
+    return int(above[-1]) if len(above) else None
+
+
+def _band_exit(time, values, level):
+    """Time at which |values| falls below level for good, interpolated."""
+    index = _last_above(values, level)
+    if index is None:
+        return 0.0
+    if index == len(time) - 1:
+        raise ValueError("the settling record ends outside the band")
+    high, low = abs(values[index]), abs(values[index + 1])
+    return float(time[index] + (high - level) / (high - low) * (time[index + 1] - time[index]))
+
+
+def settling_cases(model, fp_hz, tones, direction="falling", rc_factor=1.0):
+    """Settling of the output error to SETTLE_ERROR_V after rng switches
+    into the range of fp_hz, one case for each tone: the slowest pair's
+    envelope over every phase, and the settling at the worst phase with
+    PEAK_MARGIN."""
     matrix, _ = system_matrix(model)
     pole, _ = slowest_pole(model)
     pole = complex(pole.real, abs(pole.imag))
     eigenvalues, vectors = np.linalg.eig(matrix)
     left = np.linalg.inv(vectors)
     upper = int(np.argmin(np.abs(eigenvalues - pole)))
+    scale = 2 * math.pi * fp_hz / rc_factor
 
-    # Joining uncharged groups leaves every state at a quarter. The error is
-    # taken against the steady state of the new range, at the worst tone phase.
-    phases = np.linspace(0.0, 2 * math.pi, 721)
-    before = state_response(model, TONE_HZ / (RANGE_STEP * fp_hz) * rc_factor)[:, 0]
-    after = state_response(model, TONE_HZ / fp_hz * rc_factor)[:, 0]
-    worst = 0.0
-    for phase in phases:
-        rotation = TONE_AMPLITUDE_V * np.exp(1j * phase)
-        error = np.real(before * rotation) / RANGE_STEP - np.real(after * rotation)
-        modal = left @ error
-        amplitude = 2.0 * abs(vectors[2, upper] * modal[upper])
-        worst = max(worst, amplitude)
+    # The error at a tone phase p is Re(v exp(jp)). Each mode's share has one
+    # part turning with p and one against, and peaks where they line up.
+    errors = [switching_error(model, fp_hz, tone, direction, rc_factor) for tone in tones]
+    shares = [np.abs(vectors[2]) * (np.abs(left @ error) + np.abs(left @ np.conj(error))) for error in errors]
 
-    # Only the slowest pair is kept, as an envelope, so the result is bounded
-    # from above and does not depend on where its ringing crosses zero.
-    decay = -pole.real * 2 * math.pi * fp_hz / rc_factor
-    return math.log(worst / SETTLE_ERROR_V) / decay, worst
+    # One record for every tone, long enough that no tone's modes together
+    # can leave the band after its end
+    span = max(math.log(max(len(share) * item / SETTLE_ERROR_V, 1.0)) / (-value.real * scale)
+               for share in shares for item, value in zip(share, eigenvalues))
+    time = np.linspace(0.0, 1.05 * span + 1e-9, SETTLE_POINTS)
+    modes = vectors[2][:, None] * np.exp(np.outer(eigenvalues, time * scale))
+
+    cases = []
+    for tone, error, share in zip(tones, errors, shares):
+        # Only the slowest pair is kept, as an envelope, so this bound does
+        # not depend on where its ringing crosses zero.
+        amplitude = float(share[upper])
+        envelope = max(math.log(amplitude / SETTLE_ERROR_V), 0.0) / (-pole.real * scale) if amplitude else 0.0
+
+        # With every mode the output error at phase p is c(t) cos p - s(t) sin p,
+        # whose largest value over p is hypot(c, s).
+        # Summed by hand: a threaded BLAS product of this size stalls on a
+        # busy machine.
+        cosine = np.real(np.sum((left @ np.real(error))[:, None] * modes, axis=0))
+        sine = np.real(np.sum((left @ np.imag(error))[:, None] * modes, axis=0))
+        peak = _last_above(np.hypot(cosine, sine), (1 + PEAK_MARGIN) * SETTLE_ERROR_V)
+        peak = 0 if peak is None else peak
+        phase = math.atan2(-sine[peak], cosine[peak])
+        cases.append({
+            "tone_hz": float(tone),
+            "settle_s": _band_exit(time, cosine * math.cos(phase) - sine * math.sin(phase), SETTLE_ERROR_V),
+            "envelope_s": envelope,
+            "initial_error_v": amplitude,
+            # Phase of the sine at the rng edge, for a tone written as
+            # sin(2 pi f t); the opposite phase settles alike.
+            "edge_phase_deg": math.degrees(phase + math.pi / 2) % 180.0,
+        })
+    return cases
+
+
+def settling_time(model, fp_hz, rc_factor=1.0, tone_hz=TONE_HZ, direction="falling"):
+    """Settling after rng switches into the range of fp_hz under one tone."""
+    return settling_cases(model, fp_hz, [tone_hz], direction, rc_factor)[0]
+
+
+def worst_tone(model, fp_hz, direction, rc_factor=1.0, highest_hz=None):
+    """The tone up to the 40 kHz range's edge that settles slowest after rng
+    switches into the range of fp_hz, at its worst phase."""
+    highest_hz = RANGES["40k"]["fp_hz"] if highest_hz is None else highest_hz
+    if not SEARCH_LOW_HZ < highest_hz:
+        raise ValueError(f"no tones between {SEARCH_LOW_HZ:g} Hz and {highest_hz:g} Hz")
+
+    def slowest(tones):
+        cases = settling_cases(model, fp_hz, tones, direction, rc_factor)
+        return max(cases, key=lambda case: case["settle_s"])
+
+    # The settling jumps by half a ringing period from tone to tone, so the
+    # best coarse tone's neighbourhood is searched on a fine grid.
+    coarse = slowest(np.arange(SEARCH_LOW_HZ, highest_hz + SEARCH_STEP_HZ / 2, SEARCH_STEP_HZ))["tone_hz"]
+    return slowest(np.arange(max(coarse - SEARCH_STEP_HZ, SEARCH_LOW_HZ),
+                             min(coarse + SEARCH_STEP_HZ, highest_hz) + SEARCH_FINE_HZ / 2, SEARCH_FINE_HZ))
+
+
+def worst_tones(model):
+    """Worst tone of each rng direction at each RC factor of SETTLE_RC_FACTORS."""
+    new_edges = {"falling": RANGES["10k"]["fp_hz"], "rising": RANGES["40k"]["fp_hz"]}
+    return {corner: {"rc_factor": factor,
+                     **{direction: worst_tone(model, edge, direction, factor)
+                        for direction, edge in new_edges.items()}}
+            for corner, factor in SETTLE_RC_FACTORS.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -401,11 +569,6 @@ def resistor_unit_length(target, width=RES_WIDTH_UM, temp=TEMP_C):
     return (target - head) / per_um - RES_LENGTH_EXTENSION_UM
 
 
-def resistor_chain(target):
-    units = math.ceil(target / RES_UNIT_MAX_OHM - 1e-12)
-    return units, resistor_unit_length(target / units)
-
-
 def mim_side(capacitance):
     """Side of a square cap_mim_m3_1 in um."""
     return math.sqrt(capacitance / MIM_DENSITY_F_PER_UM2) - MIM_DW_UM
@@ -413,6 +576,149 @@ def mim_side(capacitance):
 
 def mim_capacitance(width, length):
     return MIM_DENSITY_F_PER_UM2 * (width + MIM_DW_UM) * (length + MIM_DW_UM)
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+TRIM_CODES = range(1 << TRIM_BITS)
+
+
+def trim_units(code):
+    """Units in series at a code, bit k putting in the segment of 2**k units."""
+    if code not in TRIM_CODES:
+        raise ValueError(f"trim code {code} outside 0 to {TRIM_CODES[-1]}")
+    bits = range(TRIM_BITS - 1, -1, -1)
+    return TRIM_UNITS_FIXED + sum(units for bit, units in zip(bits, TRIM_SEGMENT_UNITS) if code >> bit & 1)
+
+
+def trim_scale(code):
+    return trim_units(code) / trim_units(TRIM_NOMINAL_CODE)
+
+
+def gate_width(target):
+    """nfet width of every gate of a resistor, in proportion to its conductance."""
+    smallest = trim_scale(0) * target * RES_SLOW_COLD_FACTOR
+    width = GATE_RON_OHM_UM * TRIM_BITS / (GATE_BUDGET * smallest)
+    return round(math.ceil(width / GATE_GRID_UM - 1e-9) * GATE_GRID_UM, 6)
+
+
+def lead_capacitance(target, lag_mrad, share=TRIM_LEAD_SHARE):
+    """Capacitance across the fixed units whose lead, about w Rf^2 C / R,
+    cancels share of lag_mrad at the nominal code."""
+    if not (math.isfinite(lag_mrad) and lag_mrad > 0.0):
+        raise ValueError(f"lag of {lag_mrad!r} mrad")
+    if not 0.0 < share <= 1.0:
+        raise ValueError(f"lead share of {share!r}")
+    lag_s = 1e-3 * share * lag_mrad / (2 * math.pi * TRIM_LAG_HZ)
+    fixed = trim_scale(0) * target
+    return lag_s * target / fixed ** 2
+
+
+def lead_side(capacitance):
+    """Side of the square lead capacitor, within the kit generator's sides."""
+    side = mim_side(capacitance)
+    if not MIM_SIDE_MIN_UM <= side <= MIM_SIDE_MAX_UM:
+        raise ValueError(f"a lead of {capacitance:g} F needs a side of {side:g} um")
+    return side
+
+
+def resistor_values(coeff, unit_conductance):
+    resistors = {}
+    units = trim_units(TRIM_NOMINAL_CODE)
+    for cell, key in CHAINS:
+        target = 1.0 / (coeff[key] * unit_conductance)
+        if key == "Gin":
+            target -= SOURCE_OHM_PER_SIDE
+        unit = target / units
+        if unit > RES_UNIT_MAX_OHM:
+            raise ValueError(f"{cell}: a unit of {unit:g} ohm is too long")
+        width = gate_width(target)
+        lead = lead_side(lead_capacitance(target, TRIM_LAG_MRAD[cell]))
+        resistors[cell] = {
+            "coefficient": key,
+            "target_ohm": target,
+            "units": units,
+            "unit_ohm": unit,
+            "w_um": RES_WIDTH_UM,
+            "l_um": resistor_unit_length(unit),
+            "gate_n_um": width,
+            "gate_p_um": round(GATE_P_TO_N * width, 6),
+            "lag_code13_mrad": TRIM_LAG_MRAD[cell],
+            "lead_f": mim_capacitance(lead, lead),
+            "lead_w_um": lead,
+            "lead_l_um": lead,
+        }
+    return resistors
+
+
+def f3db_over_fp(model):
+    reference = output_gain_db(model, 0.0)[0]
+    return _crossing(model, reference - 3.0, 0.5, 2.0)
+
+
+def temperature_factor(coeff, resistors, temp_c):
+    """Common resistance factor against 27 C that moves the edge as the
+    resistors do at temp_c. The head of each unit has no temperature term,
+    so a short unit drifts less than a long one."""
+    scaled = dict(coeff)
+    for item in resistors.values():
+        length = item["l_um"]
+        scaled[item["coefficient"]] /= resistor_unit_ohm(length, temp=temp_c) / resistor_unit_ohm(length)
+    edge = f3db_over_fp(leapfrog_model(scaled)) / f3db_over_fp(leapfrog_model(coeff))
+    return 1.0 / edge
+
+
+def corrected_code(code_27c, factor):
+    """Nearest code to the value that code_27c gives at 27 C, with every
+    unit at factor times its 27 C value, held within the code range."""
+    wanted = trim_units(code_27c) / factor - TRIM_UNITS_FIXED
+    return min(max(math.floor(wanted + 0.5), TRIM_CODES[0]), TRIM_CODES[-1])
+
+
+def temperature_table(coeff, resistors):
+    table = {"temps_c": list(TRIM_TEMPS_C), "resistance_ratio": {}, "offset": {}}
+    for temp_c in TRIM_TEMPS_C:
+        factor = temperature_factor(coeff, resistors, temp_c)
+        table["resistance_ratio"][f"{temp_c:g}"] = factor
+        table["offset"][f"{temp_c:g}"] = [corrected_code(code, factor) - code for code in TRIM_CODES]
+    return table
+
+
+@functools.lru_cache(maxsize=1)
+def _nominal_resistors():
+    numerator, denominator = prototype()
+    ladder = synthesize_ladder(numerator, denominator)
+    coeff = coefficients(ladder, scale_factors(ladder))
+    unit_conductance = RANGES["40k"]["c0_f"] * 2 * math.pi * RANGES["40k"]["fp_hz"]
+    return coeff, resistor_values(coeff, unit_conductance)
+
+
+def temperature_code(code_27c, temp_c):
+    """The code to apply at temp_c for a filter trimmed to code_27c at 27 C."""
+    coeff, resistors = _nominal_resistors()
+    return corrected_code(code_27c, temperature_factor(coeff, resistors, temp_c))
+
+
+def trim_values(coeff, resistors):
+    weights = [1 << bit for bit in range(TRIM_BITS - 1, -1, -1)]
+    if list(TRIM_SEGMENT_UNITS) != weights:
+        raise ValueError("the segments must be binary weighted, largest first")
+    return {
+        "bits": TRIM_BITS,
+        "nominal_code": TRIM_NOMINAL_CODE,
+        "base": trim_scale(0),
+        "step": 1.0 / trim_units(TRIM_NOMINAL_CODE),
+        "units_fixed": TRIM_UNITS_FIXED,
+        "segment_units": list(TRIM_SEGMENT_UNITS),
+        "scale": [trim_scale(code) for code in TRIM_CODES],
+        "gate_widths_um": {cell: {"n": item["gate_n_um"], "p": item["gate_p_um"]}
+                           for cell, item in resistors.items()},
+        "lag_hz": TRIM_LAG_HZ,
+        "lead_capacitors_f": {cell: item["lead_f"] for cell, item in resistors.items()},
+        "temperature_table": temperature_table(coeff, resistors),
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -429,28 +735,15 @@ def derive():
     figures = response_figures(model)
     pole, poles = slowest_pole(model)
     offsets = offset_gains(coeff, model)
-    settle_nominal, error_amplitude = settling_time(model, RANGES["10k"]["fp_hz"])
-    settle_slow, _ = settling_time(model, RANGES["10k"]["fp_hz"], SLOW_RC_FACTOR)
+    settle_nominal = settling_time(model, RANGES["10k"]["fp_hz"])
+    settle_slow = settling_time(model, RANGES["10k"]["fp_hz"], SLOW_RC_FACTOR)
 
     c0_wp = {name: r["c0_f"] * 2 * math.pi * r["fp_hz"] for name, r in RANGES.items()}
     if not math.isclose(c0_wp["10k"], c0_wp["40k"], rel_tol=1e-12):
         raise ValueError("ranges must share every resistor")
     unit_conductance = c0_wp["40k"]
 
-    resistors = {}
-    for cell, key in CHAINS:
-        target = 1.0 / (coeff[key] * unit_conductance)
-        if key == "Gin":
-            target -= SOURCE_OHM_PER_SIDE
-        units, length = resistor_chain(target)
-        resistors[cell] = {
-            "coefficient": key,
-            "target_ohm": target,
-            "units": units,
-            "unit_ohm": target / units,
-            "w_um": RES_WIDTH_UM,
-            "l_um": length,
-        }
+    resistors = resistor_values(coeff, unit_conductance)
 
     capacitors = {}
     for cell, key, units, bank in BANKS:
@@ -493,15 +786,17 @@ def derive():
                   "slowest_real": float(pole.real), "slowest_imag": float(abs(pole.imag))},
         "offset_gain": {"int1": offsets[0], "int2": offsets[1], "int3": offsets[2]},
         "settling": {"tone_hz": TONE_HZ, "tone_amplitude_v": TONE_AMPLITUDE_V,
-                     "error_v": SETTLE_ERROR_V, "initial_error_v": error_amplitude,
+                     "error_v": SETTLE_ERROR_V, "initial_error_v": settle_nominal["initial_error_v"],
                      "slow_rc_factor": SLOW_RC_FACTOR,
-                     "range_change_10k_s": settle_nominal,
-                     "range_change_10k_slow_s": settle_slow},
+                     "range_change_10k_s": settle_nominal["envelope_s"],
+                     "range_change_10k_slow_s": settle_slow["envelope_s"],
+                     "worst_tone": worst_tones(model)},
         "ranges": ranges,
         "source_ohm_per_side": SOURCE_OHM_PER_SIDE,
         "conductances_s": {key: coeff[key] * unit_conductance
                            for key in ("Gin", "G11", "G12", "G21", "G23", "G32", "G33")},
         "resistors": resistors,
+        "trim": trim_values(coeff, resistors),
         "capacitors": capacitors,
     }
 
@@ -545,28 +840,35 @@ def render_spice(values):
     bar = "* " + "-" * 74
     lines = [
         bar,
-        "* aaf_passives.spice      Resistor chains and capacitor banks",
+        "* aaf_passives.spice      Trimmed resistors and capacitor banks",
         bar,
         f"* Generated by {SCRIPT}. Edit the script and rerun it, never this file.",
         "",
-        _rule("resistor chains"),
-        f"* res_high_po units w = {RES_WIDTH_UM} um, lengths for tt and {TEMP_C:g} C",
+        _rule("trimmed resistors"),
+        f"* {TRIM_LEAF} cells of res_high_po units w = {RES_WIDTH_UM} um, lengths for tt and {TEMP_C:g} C.",
+        f"* {TRIM_UNITS_FIXED} fixed units, then segments of "
+        f"{', '.join(str(units) for units in TRIM_SEGMENT_UNITS)} units towards b, each",
+        f"* bypassed while its bit is 0, so code {TRIM_NOMINAL_CODE} puts "
+        f"{trim_units(TRIM_NOMINAL_CODE)} units in series.",
+        "* A square cap_mim_m3_1 across the fixed units, bottom plate on a, cancels",
+        f"* the gates' lag at code {TRIM_NOMINAL_CODE}.",
         "",
     ]
-    summary = [["*", "cell", "target/kOhm", "units", "unit/kOhm", "l/um"]]
+    summary = [["*", "cell", "target/kOhm", "units", "unit/kOhm", "l/um", "gate n/um", "gate p/um",
+                "lag/mrad", "lead/fF", "lead side/um"]]
     for cell, item in values["resistors"].items():
         summary.append(["*", cell, _num(item["target_ohm"] / 1e3), str(item["units"]),
-                        _num(item["unit_ohm"] / 1e3), _num(item["l_um"])])
+                        _num(item["unit_ohm"] / 1e3), _num(item["l_um"]),
+                        _num(item["gate_n_um"]), _num(item["gate_p_um"]),
+                        _num(item["lag_code13_mrad"]), _num(item["lead_f"] * 1e15), _num(item["lead_w_um"])])
     lines += _columns(summary)
 
     for cell, item in values["resistors"].items():
-        units = item["units"]
-        nodes = ["a"] + [f"n{i}" for i in range(1, units)] + ["b"]
-        rows = []
-        for index in range(units):
-            rows.append([f"xr{index + 1}", nodes[index], nodes[index + 1], "sub", RES_MODEL,
-                         f"w={RES_WIDTH_UM:g}", f"l={_num(item['l_um'])}"])
-        lines += ["", f".subckt {cell} a b sub"] + _columns(rows) + [f".ends {cell}"]
+        lines += ["", f".subckt {cell} {TRIM_PORTS}",
+                  f"xtrim {TRIM_PORTS} {TRIM_LEAF} l={_num(item['l_um'])} "
+                  f"wn={_num(item['gate_n_um'])} wp={_num(item['gate_p_um'])} "
+                  f"wc={_num(item['lead_w_um'])} lc={_num(item['lead_l_um'])}",
+                  f".ends {cell}"]
 
     lines += [
         "",

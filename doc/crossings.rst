@@ -10,8 +10,8 @@ The five sign-off corners take the supply, temperature, process and
 passives to two ends together, plus the two corners with the passives set
 against the transistors. The specification's ranges allow further
 crossings, which are run once outside CI by ``make crossings``. Each block's
-shortest benches (stab, startup, ac, tran, thd and noise) run once at every
-crossing, and the startup bench runs with 10 fixed mismatch seeds at
+shortest benches (stab, startup, ac, tran, thd and noise) and the trim
+search run once at every crossing, and the startup bench runs with 10 fixed mismatch seeds at
 slow_cold, where the output common-mode error is largest. The corners are
 defined in ``benches/crossings.toml``, which adds them to the sign-off
 configuration. The tran bench also runs with vcm at both ends of its range,
@@ -122,6 +122,83 @@ fast_hot_rc_slow among the five corners, which the ready delay is sized
 from. The startup bench with 10 mismatch seeds at slow_cold settled its
 common mode within 1.9 us in every seed, with 391 us, 110 us and 251 us of
 settling.
+
+The trim bench ran at the five crossings, two runs at a time, with the
+command that ``make crossings`` gives it, on the circuit of the commit that
+adds the trim DAC (INT1 extracted, the trimmed resistors and the rest
+schematic). Every trim row held at every crossing. The
+following table gives its main figures. The code 0 and 31 rows are judged
+at tt only, and their figures here are for information.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - fast_cold_low_supply
+     - fast_cold_rc_slow
+     - fast_hot_low_supply
+     - slow_hot
+     - slow_hot_rc_fast
+   * - trim_code
+     - 24
+     - 2
+     - 24
+     - 5
+     - 28
+   * - trim_edge (27 C, %)
+     - 0.13
+     - 2.06
+     - 0.13
+     - 0.90
+     - 0.85
+   * - trim_edge_temp (%)
+     - 2.02
+     - 4.17
+     - 3.27
+     - 3.83
+     - 3.92
+   * - trim_edge_table (%)
+     - 0.34
+     - 0.96
+     - 1.28
+     - 1.29
+     - 0.34
+   * - trim_ripple (dB)
+     - 0.543
+     - 0.424
+     - 0.572
+     - 0.567
+     - 0.617
+   * - trim_alias_atten (dB)
+     - 42.6
+     - 42.5
+     - 42.6
+     - 42.5
+     - 42.6
+   * - trim_dnl (step)
+     - 0.025
+     - 0.010
+     - 0.031
+     - 0.047
+     - 0.059
+   * - trim_ratio_code0
+     - 3.950
+     - 3.933
+     - 3.950
+     - 3.938
+     - 3.954
+   * - trim_ratio_code31
+     - 4.017
+     - 4.009
+     - 4.017
+     - 4.015
+     - 4.023
+
+fast_cold_rc_slow needs code 2, the lowest code that any corner or
+crossing has used, and its edge error of 2.06% at 27 C is the largest,
+because one step at code 2 is 3.4% of the value.
+
 
 3. Results on the first circuit
 ===============================

@@ -17,7 +17,9 @@ capacitor across the ladder's series inductor becomes capacitive
 cross-coupling between the outer integrators, which places a transmission
 zero at 3.46 times the passband edge. The pin ``rng`` selects a 10 kHz or a
 40 kHz passband edge by switching every integrating and coupling capacitor
-by exactly 4:1 while the resistors stay fixed. A small logic block,
+by exactly 4:1 while the resistors stay fixed. A 5-bit code on the static
+pins ``trim[4:0]`` scales every resistor by one factor and so sets the
+absolute edge. A small logic block,
 aaf_ctrl, raises a ready flag once the output has settled after power-up,
 power-down release or a range change.
 
@@ -43,11 +45,13 @@ inputs on its left, and a minus sign is a crossed pair of wires.
                     +---------+
 
   rng, pd ---> banks, op-amps, bias          clk, rst_n, rng, pd ---> aaf_ctrl ---> ready
+  trim[4:0] ---> aaf_trimdrv ---> every resistor
 
 Each integrator is a two-stage Miller op-amp with an NMOS input pair and
 continuous-time resistive common-mode feedback, an integrating bank of
 cap_mim_m3_1 units switched by low-threshold transmission gates, and chains
-of res_high_po units. The analog path never waits on the clock.
+of res_high_po units, each with five binary segments that low-threshold
+gates bypass while their trim bit is 0. The analog path never waits on the clock.
 
 2. Pins
 =======
@@ -92,6 +96,10 @@ source's 5 kOhm per side, and INT3 is compensated for 4 pF per side.
      - CMOS input
      - 1 powers the filter down
      - asynchronous to clk
+   * - trim[4:0]
+     - CMOS input, static
+     - code 0 to 31, 13 nominal
+     - scales every resistor by (28 + code) / 41
    * - clk
      - CMOS input
      - at most 1 MHz
@@ -192,7 +200,9 @@ take 30 fixed seeds at tt.
 The figures in this section come from one run of ``signoff run
 signoff/aaf.toml --release`` at commit 119461f, after CI had passed on the
 same commit, which ended ``SIGNOFF PASS`` with all 46 binding rows met and
-all five planted faults caught. Two of the four stretch rows are missed.
+all five planted faults caught. That run is of the filter before the trim
+DAC, with untrimmed resistors. The trimmed filter at code 13 is given in
+the results table of the README. Two of the four stretch rows are missed.
 INT1 is its extracted layout in every bench, and INT2, INT3 and the bias
 tree are schematics with estimated wire loads. Typical is tt, and minimum
 and maximum are over the five corners, or over the 30 mismatch samples
@@ -382,13 +392,14 @@ untrimmed -3 dB frequency misses its stretch goal of 25% at the corners
 where passives and transistors meet their opposite ends.
 
 Each op-amp holds a start-up aid that turns its second stage on while the
-output common mode sits near vss. Without it the filter can hold every
-output at vss, with each Miller capacitor charged to its drive level, and
-at slow_cold it stays there. The common-mode recovery from that state is
-the row ``Common-mode recovery from the held all-low state``. With the aid
-tied off as a planted fault, the same run reads 100 us at slow_cold, the
-whole length of the case (section 4 of the README lists the planted
-faults).
+output common mode sits near vss. The row ``Common-mode recovery from the
+held all-low state`` starts every op-amp with its outputs at vss and its
+drive and Miller nodes at vdd, so every second stage is fully off. Without
+the aid the filter still comes back from that state, but only as INT1's
+Miller node bleeds through its nulling transistor: with the aid tied off
+as a planted fault the recovery took 1038.5 us at slow_cold and 74.4 us at
+tt in the 10 kHz range, against 2.09 us and 1.58 us with the aid (latch
+bench, INT1 extracted, on the trimmed filter before its lead capacitors).
 
 The response of both ranges at the five corners is shown below.
 
@@ -416,8 +427,8 @@ connects or removes
 uncharged groups. Going to the 10 kHz range leaves each state at a quarter
 of its value, and the slowest pole pair (-0.315 +- j1.050 times the edge
 frequency) then sets the settling. The analog path settles on its own, and
-ready tells the converter when the output is within 0.5 mV (half an LSB at
-1 V differential full scale) of its final value.
+ready tells the converter when the output is within 0.488 mV (half an LSB
+at 1 V differential full scale) of its final value.
 
 ready falls at once, without a clock, when pd rises, when rst_n falls, and
 on any edge of rng, including a glitch shorter than a clock period. It
@@ -438,12 +449,12 @@ at least 20%.
    * - 10 kHz, after pd release
      - 600
      - 600 us
-     - 486 us
+     - 488 us
      - fast_hot_rc_slow
    * - 10 kHz, after a range change
      - 600
      - 600 us
-     - 433 us
+     - 499 us
      - fast_hot_rc_slow
    * - 40 kHz, after pd release
      - 160
@@ -453,13 +464,17 @@ at least 20%.
    * - 40 kHz, after a range change
      - 160
      - 160 us
-     - 71 us
+     - 128 us
      - fast_hot_rc_slow
 
-The settling figures are the startup bench's, from the run of section 4,
-with 0.5 V DC in for pd release and a 1 kHz, 1 Vpp tone for a range
-change. The range is lowered on a peak of the tone and raised on a zero
-crossing, the slowest phase in each direction. The rows
+The settling figures are those of the startup and range benches, on the
+trimmed filter at
+code 13, from the run of the README's results table, with 0.5 V DC in for
+pd release and a 1 Vpp tone for a range change. The tone is 1 kHz, and the
+tones that the derivation finds slowest in each direction at nominal RC
+(10.75 kHz falling, 12.07 kHz rising) and at the RC of fast_hot_rc_slow
+(7.85 kHz falling, 8.81 kHz rising), each run twice with its edge a quarter
+period apart, which gives the settling at the slowest phase. The rows
 ready_delay_pd_10k, ready_delay_pd_40k, ready_delay_range and
 ready_delay_range_40k hold each settling below its delay divided by 1.2
 (500 us and 133 us) at every corner. A slower clk lengthens the delay in
@@ -506,7 +521,7 @@ cases are power-up, a pd pulse, range changes in both directions, range
 changes during a count, pd during a count, an rng glitch of 0.3 clock
 periods, reset during a count, an rng edge with the clock stopped and
 power-up in the 40 kHz range. Ready must never be high while the output is
-more than 0.5 mV from a copy of the model that never leaves the present
+more than 0.488 mV from a copy of the model that never leaves the present
 range, it must rise within the count plus four clock periods, and each
 settling must come 20% inside the delay. The setup slack is set by a 10 ns
 bound on the asynchronous inputs, and the slacks come from the flow's one extraction at nominal RC.
@@ -606,8 +621,9 @@ Three more rows hold the model's other behaviour against the transistors.
 In each of three mismatch samples at tt, the model run with that sample's
 offsets (read from the same sample's transistor filter) gives the
 transistors' output offset within 0.5 mV (model_offset). After pd release
-with 0.5 V in, its settling to 0.5 mV is within 5% of the transistors' at
-every corner (model_release). The model's noise is white at the level of
+with 0.5 V in, the envelope of its ringing error falls to 0.488 mV within
+5% of the time that the transistors' envelope takes, at every corner
+(model_release). The model's noise is white at the level of
 each range's edge, so it leaves out the op-amps' flicker noise and
 integrates to less than the noise bench's figure.
 

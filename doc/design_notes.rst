@@ -149,22 +149,172 @@ extracted. The estimates are now 25 aF/um2 in the banks and on the Miller
 capacitors, the value that the extraction gives, and the op-amp was
 compensated again (1.9).
 
-1.11 Start-up aid judged unneeded from a state that cannot hold
------------------------------------------------------------------
+1.11 Start-up aid and the all-low state
+---------------------------------------
 
-With the CMFB on unit ratios the start-up aid was once judged unneeded,
-because the latch bench recovered within 2.9 us at slow_cold with the aid
-tied off (schematic INT1, before the fix). That bench left every Miller node and INT1's drive nodes at 0 V. The nulling
-transistor then joined each drive node to a discharged 2.7 pF Miller
-capacitor, pulled it down and started the second stage by accident. In the
-state that holds itself, each Miller node sits at its drive level, and from
-there the op-amp without its aid stays latched at slow_cold: with the aid
-tied off in a scratch copy, every output stayed at vss for the whole
-100 us, against 1.86 us with the aid (``signoff sim signoff/aaf.toml latch
---corner slow_cold`` at commit 226a9ef, INT1 extracted). The aid is
-needed and stays in every op-amp. The latch case now starts from the held
-state (4.10), and the planted fault that ties the aid off is caught by the
-startup_latch row.
+The aid was once judged unneeded, and later its fault was judged by the
+length of the record, because the latch case started from states that the
+circuit does not hold (4.10). From the deepest all-low state, with every
+drive and Miller node at vdd, the filter does come back without the aid,
+but slowly. INT1's input pair sees the input's common mode through Rin and
+pulls its drive node down to 0.86 V within 100 us at slow_cold. Its second
+stage stays off until the Miller node, which bleeds through the nulling
+transistor at about 1.3 mV/us, has fallen to the drive level at about
+700 us. INT2 and INT3 see only vss at their virtual grounds, so their drive
+nodes stay at vdd until INT1's outputs rise, and then they follow within
+30 us.
+
+The following table gives the latch bench's recovery in each range, with
+the aid working and with the startup_aid_open fault applied in a scratch
+copy (aid gates tied to vss in aaf_ota and in INT1's layout script). Every
+figure comes from ``signoff sim signoff/aaf.toml latch`` with INT1
+extracted and a 2 ms record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 20 20
+
+   * - Corner
+     - Range
+     - With the aid (us)
+     - Aid tied off (us)
+   * - slow_cold
+     - 10 kHz
+     - 2.09
+     - 1038.5
+   * - slow_cold
+     - 40 kHz
+     - 2.09
+     - 1005.5
+   * - tt
+     - 10 kHz
+     - 1.57
+     - 74.4
+   * - tt
+     - 40 kHz
+     - 1.58
+     - 39.7
+
+At tt the 40 kHz range recovers within the 50 us row even without the aid,
+so the fault is caught there by the 10 kHz range alone. The next table
+follows the 10 kHz run at slow_cold with the aid tied off (positive side of
+each node, in V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 16 14 14
+
+   * - Time (us)
+     - INT1 drive
+     - INT1 Miller
+     - INT2 drive
+     - y1p
+     - outp
+   * - 0
+     - 1.620
+     - 1.620
+     - 1.620
+     - 0.000
+     - 0.000
+   * - 100
+     - 0.862
+     - 1.596
+     - 1.620
+     - 0.000
+     - 0.000
+   * - 300
+     - 0.860
+     - 1.330
+     - 1.619
+     - 0.000
+     - 0.000
+   * - 500
+     - 0.857
+     - 1.061
+     - 1.617
+     - 0.000
+     - 0.000
+   * - 700
+     - 0.796
+     - 0.798
+     - 1.615
+     - 0.001
+     - 0.000
+   * - 900
+     - 0.568
+     - 0.568
+     - 1.616
+     - 0.027
+     - 0.000
+   * - 1000
+     - 0.524
+     - 0.524
+     - 0.769
+     - 0.711
+     - 0.000
+   * - 1100
+     - 0.523
+     - 0.523
+     - 0.523
+     - 0.810
+     - 0.810
+
+The common modes of INT1, INT2 and INT3 come within 10 mV of vcm at 1010,
+1038 and 1039 us. At tt the same sequence is faster: INT1's drive node is
+at 1.06 V after 20 us, its Miller node reaches it by 50 us, and the three
+integrators come back at 41, 61 and 75 us in the 10 kHz range. The aid
+stays in every op-amp, and its fault is caught by the startup_latch row on
+a measured recovery.
+
+1.12 Trim gate resistance sized from a narrow device
+-----------------------------------------------------
+
+Each resistor's bypass gates were first sized from the on-resistance of a
+1 um lvt gate at slow_cold, 13.0 kOhm um. Gates 7 um and wider measure
+10.15 kOhm um at ss, 1.62 V and -20 C with vcm 50 mV above vdd/2, where the
+nfet's body effect leaves it nearly off, so the first gates were 30%
+wider than their budget needed. ``design/leapfrog.py`` now takes the
+wide-gate figure.
+
+1.13 Trim gates lag every path
+------------------------------
+
+With five gates allowed 1% of each resistor's code 0 value at slow_cold,
+the two gates that are on at code 13 sit in the middle of the chain, and
+their channel capacitance lagged every path by 5.7 to 6.9 mrad at 40 kHz
+against a plain chain of 41 units (trim bench block run at tt). The lag is
+below 0.1 mrad at code 0, where every segment node sits at the virtual
+ground, and about 4 mrad at code 31. The 40 kHz ripple rose from 0.576 dB
+to 0.705 dB at tt and from 0.61 dB to 0.756 dB at fast_hot (ac bench), and
+the 10 kHz release settled 9% slower than the model, which takes each
+resistor at its DC value (356.9 us against 323.4 us, model bench at tt). In
+a scratch copy with every gate ten times narrower the model bench agreed
+within 1.1%.
+
+Halving the gate budget (1.14) doubled the lag to 11.0 to 12.2 mrad at
+code 13, and without a lead the trim_ripple row failed at tt with
+0.822 dB. A cap_mim_m3_1 across each resistor's 28 fixed units, bottom
+plate on the driven end, now gives a lead of about w Rf^2 C / R outside
+the op-amp loops. Cancelling the whole lag at code 13 left 16 to 18 mrad
+of lead at code 0, since the lead grows as 41 / (28 + code) while the
+gates hardly lag there, and it pulled the 40 kHz edge down four times as
+far as the 10 kHz edge: the ratio at code 0 fell to 3.916 against the
+3.92 limit (trim bench at tt). The capacitor now cancels three quarters
+of each cell's lag at code 13 (62 to 128 fF, squares of 5.4 to 7.8 um),
+and the trim bench at tt gives 0.648 dB of ripple at code 13, ratios of
+3.941 and 4.014 at codes 0 and 31, and the ac bench 0.716 dB at fast_hot.
+
+1.14 Trim gate spread over the corners
+--------------------------------------
+
+At 1% the gates' share of each value at code 0 spread from 0.17% at
+fast_hot_rc_slow to 1.0% at slow_cold_rc_fast, which pairs the slowest
+gates with the lowest resistance, so the edge moved by up to 0.88% with
+the corner, against the 0.5% that the plan allows (a scratch deck of the
+seven cells through the kit's corners). The budget is now 0.5%, and the
+spread is 0.38% at code 0 and 0.11% at code 13. With vcm 50 mV above
+vdd/2 it is 0.52% at code 0. Leakage of the off gates at 85 C adds about
+0.1% at every code.
 
 2. Derivation
 =============
@@ -172,12 +322,57 @@ startup_latch row.
 2.1 Settling after a range change
 ---------------------------------
 
-``design/leapfrog.py`` gives 309 us at nominal RC and 393 us with RC 1.269 times
-nominal for the error to fall below 0.5 mV after the range changes to 10 kHz
-under a 1 kHz, 1 Vpp tone. The plan gave 324 us and 411 us. The slowest pole
-pair carries 0.600 of a unit step at the output, so its initial amplitude is
-0.227 V and 50.56 us times ln(0.227 V / 0.5 mV) is 309 us. The plan's figures
-are kept as the larger bound when the ready delay is sized.
+Half an LSB of the 10-bit converter at 1 V differential full scale is
+0.488 mV, not 0.5 mV. With that band ``design/leapfrog.py`` gives 310.6 us
+at nominal RC and 394.5 us with RC 1.269 times nominal after the range
+changes to 10 kHz under a 1 kHz, 1 Vpp tone, as the envelope of the
+slowest pole pair.
+
+2.2 Worst tone for the ready delay
+----------------------------------
+
+A 1 kHz tone is not the slowest input after a range change. The derivation
+now searches the tone from 100 Hz to the 40 kHz range's edge, on a 25 Hz
+grid and then every 1 Hz around the slowest, and over every phase, in both
+directions of rng. The settling jumps by half a ringing period at the phase
+where the last ringing peak crosses the band, so each case is taken where
+that peak stands 10% above the band. The worst tone scales with 1/RC, as
+the following table of the derivation's cases shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 16 18 16
+
+   * - RC product
+     - Factor
+     - rng falling (Hz)
+     - Settling (us)
+     - rng rising (Hz)
+     - Settling (us)
+   * - nominal
+     - 1.0
+     - 10750
+     - 344.9
+     - 12069
+     - 88.8
+   * - slow_cold
+     - 1.269
+     - 8471
+     - 437.7
+     - 9511
+     - 112.7
+   * - fast_hot_rc_slow
+     - 1.37
+     - 7847
+     - 472.5
+     - 8810
+     - 121.7
+
+A scan of every tone 2 Hz apart at nominal RC, outside CI, found the same
+two tones within its step. The range bench runs the nominal and
+fast_hot_rc_slow tones at every corner, each with its own reference run
+held in the new range, and keeps the 1 kHz cases. Each ready row takes the
+worst case of its direction.
 
 3. Netlisting
 =============
@@ -267,21 +462,35 @@ shadows the parameterised aaf_bank that the int1_loop bench needs for the
 Cc31 bank. ``signoff sim --schematic`` on ``signoff/aaf_int1.toml`` fails
 for this reason. Ordinary runs use the extraction and are not affected.
 
-4.10 Latch case from a state the circuit cannot hold
-----------------------------------------------------
+4.10 Latch case from the deepest all-low state
+----------------------------------------------
 
-The latch case set the outputs to vss and the drive nodes of INT2 and INT3
-to vdd, but left their Miller nodes at 0 V (1.11). The bench now sets every
-Miller node to its drive level in all three op-amps. INT2 and INT3 hold
-their drive nodes at vdd. INT1's input pair sees the input's common mode,
-and with its aid tied off its drive node settles 0.76 V below vdd at
-slow_cold, where the all-low state holds. At tt and at the fast corners
-that state does not hold even without the aid, and INT1 starts from the
-same level with every node consistent. Without uic the operating point is
-solved with the set nodes held, so the virtual grounds, CMFB and bias
-start at their own levels. The bench writes each set level to a file, and
-its post script fails unless every set node starts within a few mV of its
-level, so an ``.ic`` that ngspice drops cannot pass unseen.
+The latch case first left every Miller node at 0 V, so the nulling
+transistor pulled each drive node down and started the second stage by
+accident (1.11). It then set INT1's drive and Miller nodes 0.76 V below
+vdd, a level typed in from one schematic run, which INT1's extraction left
+at once. Because the run had no uic, the first point was the operating
+point solved with those nodes held, and the start check read 0 whatever
+happened.
+
+Every op-amp, INT1's included, now starts with its outputs at vss and its
+drive and Miller nodes at vdd, so every second stage is fully off. This is
+at least as deep as any state that the filter reaches without the aid. The
+run uses uic, so every node that is not set starts at 0 V. vdd is set as
+well, because its source would otherwise step it at the first time point.
+The deck writes every set node and level to a file, the first point lies
+1 ps after the start, and the post script fails a run in which a set node's
+first sample lies more than 5 mV from its level. Later drift is not judged,
+because the working aid moves these nodes by about 1 V within 0.5 us. The
+record lasts 2 ms, so the aid fault's figure is its recovery and not the
+record's length.
+
+The worst first sample was 0.45 mV from its level at tt and 0.25 mV at
+slow_cold, both on INT2's drive node (latch bench, INT1 extracted). In a
+scratch copy of the tt deck with the ``.ic`` line of INT1's Miller nodes
+removed, xota_zerop started at 0.18 mV and the post script failed. With
+INT2's drive node set to vss in its ``.ic`` line but still listed at vdd,
+it started at -8.4 mV and the post script failed.
 
 4.11 Range change on the fast phase of the tone
 -----------------------------------------------
@@ -294,6 +503,139 @@ The range now falls on a peak of the tone, and the worst settling is
 433 us at fast_hot_rc_slow (release run at commit 119461f, INT1
 extracted), still within the 500 us that the row allows. The new range-up
 case rises on a zero crossing, the slowest phase in that direction.
+
+4.12 Power-down release that never released
+-------------------------------------------
+
+The release block took tpd = 20 us from the pd pulse block's alterparam,
+and the post script never read pd. With tpd at the fixture's 1 s the filter
+stays powered down, its output sits at its held point (+28.6 mV at tt) with
+an error below 1 nV, and the settling read 0 us. The block now sets its own
+tpd and the record saves pd and vdd. The post script fails unless pd is
+above 0.9 vdd before the release and below 0.1 vdd from 1 us after it to
+the end, and it fails a release whose error never leaves the band. In a
+scratch copy of the tt deck with tpd at 1 s the pd check failed, and with
+that check removed the band check failed.
+
+4.13 Worst tone phase on the transistors
+----------------------------------------
+
+The derivation's phase (2.2) is not the slowest phase on the transistors.
+Direct runs of the 7847 Hz case at fast_hot_rc_slow at twelve edge phases
+settled in 481.7 us at the derivation's 52.9 deg and in 504.9 us at
+140 deg, and the 10750 Hz case at tt in 353.8 us against 369.6 us at
+150 deg (scratch decks of the startup bench before the trim's lead
+capacitors of 1.13, INT1 extracted).
+
+For a linear filter the error after an edge at tone phase p is
+c(t) cos p + s(t) sin p, so two runs whose edges lie a quarter period
+apart give c and s. The envelope hypot(c, s) bounds the error over every
+phase, and its last exit from the band is the settling at the worst phase.
+The range bench now repeats each tone case with its edge moved a quarter
+period, and the post script prints the worst phase's settling, that phase,
+and both runs' own figures. Over the twelve direct runs the two-run figure
+agreed within 0.9 us, and after the lead capacitors a direct run at the
+envelope's worst phase (156.6 deg) settled in 498.5 us against 499.5 us
+from the envelope.
+
+The following table gives the tone cases, first run in the startup bench
+(INT1 extracted, trim at code 13), as the run at the derivation's phase,
+the run a quarter period away, and the worst phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 14 14 14 14
+
+   * - Corner
+     - Case
+     - Derived (us)
+     - Quadrature (us)
+     - Worst (us)
+     - Phase (deg)
+   * - tt
+     - 7847 Hz falling
+     - 338.1
+     - 325.6
+     - 338.6
+     - 41.3
+   * - tt
+     - 10750 Hz falling
+     - 353.4
+     - 337.6
+     - 367.6
+     - 155.2
+   * - tt
+     - 8810 Hz rising
+     - 88.3
+     - 82.7
+     - 89.9
+     - 175.2
+   * - tt
+     - 12069 Hz rising
+     - 92.7
+     - 87.4
+     - 94.3
+     - 174.0
+   * - fast_hot_rc_slow
+     - 7847 Hz falling
+     - 480.6
+     - 459.5
+     - 499.3
+     - 156.6
+   * - fast_hot_rc_slow
+     - 10750 Hz falling
+     - 441.3
+     - 465.2
+     - 466.7
+     - 123.5
+   * - fast_hot_rc_slow
+     - 8810 Hz rising
+     - 125.7
+     - 118.7
+     - 127.5
+     - 178.2
+   * - fast_hot_rc_slow
+     - 12069 Hz rising
+     - 125.0
+     - 119.6
+     - 125.0
+     - 54.6
+
+The 1 kHz cases read 318.2 us and 50.8 us at tt, and 433.6 us and 71.0 us
+at fast_hot_rc_slow. ready_delay_range is met at fast_hot_rc_slow by
+0.7 us (499.3 us against 500 us), and before the lead capacitors the same
+case read about 505 us. ready_delay_range_40k reads 127.5 us against
+133 us, and the release rows 487.8 us and 124.1 us.
+
+4.14 Trim rows at the ends of the code range outside tt
+-------------------------------------------------------
+
+The trim bench ran codes 0 and 31 at tt only, since their rows are judged
+there. ``signoff sim`` at any other corner then reported those six rows as
+not measured and exited 1, so a crossing run of the bench read as failed
+(trim bench at slow_hot through ``benches/crossings.toml``). Every corner
+now runs and prints both ends, and the rows still judge them at tt alone.
+
+4.15 Crossing table blind to a command bench
+--------------------------------------------
+
+``benches/crossings.py`` read the figures from each run's ngspice and post
+logs, and a command bench such as trim prints its figures into its own
+command log, so all five trim runs at the crossings read as giving no
+result. The table now reads the command log too, and a test covers it.
+
+4.16 Planted fault slowed by the tone cases
+-------------------------------------------
+
+The kick-sink fault is judged by the startup row, so signoff reran the
+whole startup bench at the five corners one after another, and with the
+fault every transient takes small steps. Once the startup bench also held
+the range changes under the worst tones, twelve runs of up to 1 ms, the
+fault took 12 minutes for each pair of corners, and the whole sign-off 45
+minutes (``signoff run signoff/aaf.toml`` before the split). The range
+changes now form a bench of their own, range, which feeds the two
+ready_delay_range rows, and the startup bench keeps the ramps, the pd
+pulse and the releases.
 
 5. Layout
 =========
@@ -497,6 +839,25 @@ instant of release, and a sign error planted in the held virtual grounds
 passed them. A test now solves the release in the time domain from every
 held state and compares the model's output with it at four times after
 release.
+
+6.9 Release settling judged on one ringing peak
+-----------------------------------------------
+
+model_release compared the times at which the model's and the
+transistors' errors last left the band after a pd release. In the 10 kHz
+range a ringing peak falls within a few percent of the 0.488 mV band 250
+to 350 us after the release, and where the band lies between the two
+peaks the times differ by half a ringing period. With the trim in place
+the peaks stood at 0.490 mV and 0.486 mV at tt and the row read 8.5%
+(353.5 us against 323.3 us), and 9.1% at slow_cold_rc_fast, where the
+model's tail is 2% above the transistors' with or without the trim (model
+bench). The row now compares the crossing of each record's
+envelope, interpolated in log amplitude between the last peak above the
+band and the next one, which moves by tau ln(1.01) for a 1% taller tail.
+The crossing times are still printed beside it. With the final trim the
+envelopes agree within 3.1% over the five corners, and the crossings
+differ by up to 9.1% (``make model-params``, the model bench at each
+corner).
 
 7. Ready logic
 ==============

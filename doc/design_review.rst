@@ -365,10 +365,12 @@ run named in section 4 of the Vetleap README unless another run is named.
        in the schematic and in the layout script of INT1.
      - startup_latch at every corner, and the planted fault that ties
        the aid off (startup_latch)
-     - yes. With the aid tied off in the schematic and in the layout
-       script, the latch case at slow_cold stays latched for its 100 us,
-       against 1.86 us with the aid (``signoff sim signoff/aaf.toml
-       latch --corner slow_cold`` at commit 226a9ef, INT1 extracted).
+     - yes. The held state of this row was still not held (27). From
+       every drive and Miller node at vdd, with the aid tied off in the
+       schematic and in the layout script, the filter recovers in
+       1038.5 us at slow_cold and 74.4 us at tt (10 kHz range), against
+       2.09 us and 1.58 us with the aid (``signoff sim signoff/aaf.toml
+       latch``, INT1 extracted, design note 1.11).
    * - 18
      - model_coupling_step read 0.0036% from a lone schematic coupling
        bank. In INT1's extraction the 10 kHz Cc13 was 970.4 fF against
@@ -448,5 +450,117 @@ run named in section 4 of the Vetleap README unless another run is named.
      - medium
      - The trim DAC of section 9 of the Vetleap AAF architecture.
      - the trim bench and its rows
-     - open. The trim DAC is not built yet, and the untrimmed edge is a
-       stretch row listed in ``signoff/pending``.
+     - yes. After the search the least attenuation from 160 kHz to
+       1 MHz in the 40 kHz range is at least 42 dB at every corner and
+       crossing (section 4 of the README). The untrimmed edge stays a
+       stretch row in ``signoff/pending``.
+
+
+6. Review of the trim plan, the release and the next work
+==========================================================
+
+The trim plan was read for ordinary operation, limits and budgets, the
+release by two readers with short runs, and the work after the trim by
+one reader. The following table lists each failing case, its fix and its
+cover. Findings 30 to 33, 37 and 38 concern the model, the op-amp cell and
+the drawn resistors, which are later work listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 22 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Now
+   * - 24
+     - Gates sized for 1% hold about 70 fF when on, and at code 13 they
+       lag every path by about 5.4 mrad at the 40 kHz edge, which would
+       lift the ripple at fast_hot from 0.62 dB to about 0.73 dB.
+     - serious
+     - Segments ordered largest next to the fixed chain, gates sized in
+       proportion to each resistor's conductance, phase lead where the
+       ripple would exceed its row, and a ripple row at the searched code
+       at every corner.
+     - trim_ripple at every corner, trim_ripple_code0 and
+       trim_ripple_code31 at tt, the stability rows, and the trim bench's
+       lag per path at codes 0, 13 and 31
+     - yes. With gates of 0.5% the lag was 11.0 to 12.2 mrad at code 13,
+       and a capacitor across each fixed chain cancels three quarters of
+       it (design note 1.13).
+   * - 25
+     - A successive approximation that keeps a bit while the edge is above
+       nominal stops up to a whole step from it.
+     - serious
+     - The search simulates the neighbouring code at its end and keeps
+       the nearer one.
+     - trim_edge at every corner, and the tests of the search
+     - yes
+   * - 26
+     - Automatic tuning against clk has no time reference, and its own
+       errors equal the temperature drift that it would remove.
+     - serious
+     - Automatic tuning is left out. The static trim has a temperature
+       row of 6% and a code table for temperature.
+     - trim_edge_temp and trim_edge_table at every corner
+     - yes
+   * - 27
+     - The latch case set INT1's drive and Miller nodes to a level typed
+       in from one run, which INT1's extraction left at once, and its
+       start check read 0 because the first point was a clamped operating
+       point. The aid fault's figure was the record's length.
+     - serious
+     - Every op-amp starts with its drive and Miller nodes at vdd, under
+       uic, with a start check on the first point and a record of 2 ms.
+     - startup_latch at every corner, the latch tests, and the aid fault
+     - yes. The aid fault recovers in 1038.5 us at slow_cold and 74.4 us
+       at tt (design note 1.11).
+   * - 28
+     - The release block inherited tpd from an earlier block and its post
+       script never read pd, so a release that never happened read 0 us.
+     - medium
+     - The block sets its own tpd, the record saves pd, and the post
+       script requires pd high before and low after the release and fails
+       a release whose error never leaves the band.
+     - ready_delay_pd_10k and ready_delay_pd_40k, and the settle tests
+     - yes. With tpd at 1 s in a scratch copy the post script failed
+       (design note 4.12).
+   * - 29
+     - The ready rows saw a 1 kHz tone, not the slowest in-band input, and
+       half an LSB at 1 V is 0.488 mV, not 0.5 mV.
+     - medium
+     - The derivation searches the tone's frequency and phase in both
+       directions, and the range bench runs the worst tones at the
+       worst phase with their references, in a band of 0.488 mV.
+     - ready_delay_range and ready_delay_range_40k at every corner
+     - yes. The worst case is 499.3 us against 500 us at
+       fast_hot_rc_slow (design note 4.13).
+   * - 34
+     - Gates scaled to conductance cannot reach the 2 mrad lag budget
+       while they add at most 1%.
+     - serious
+     - The lag is printed per path at codes 0, 13 and 31, and the ripple
+       and stability rows judge it.
+     - the trim bench's lag figures, trim_ripple and the stability rows
+     - yes
+   * - 35
+     - A series resistor with an integrating group, aimed at the 0.5 dB
+       stretch row, broke the 60 deg row.
+     - serious
+     - The lead is a capacitor across each fixed chain, outside the
+       op-amp loops, sized for the ripple rows and the ratio at code 0,
+       not for the stretch row.
+     - stability_dm, stability_cm, stability_gm and int1_pm_dm at every
+       corner
+     - yes
+   * - 36
+     - A drift check over the first half microsecond of the latch case
+       fails on every normal run, because the working aid moves the set
+       nodes by about 1 V within 0.5 us.
+     - serious
+     - The check takes the first point only, 1 ps after the start, and
+       the state's evolution with the aid fault is recorded once.
+     - the latch tests and startup_latch
+     - yes

@@ -315,12 +315,18 @@ def plot_offset(spec, out, specs):
     return [save_png(figure, out / "offset_histogram.png")]
 
 
+# The range changes drawn, one for each direction, under the tone that
+# settles slowest at the slow RC product
+PLOTTED_CHANGES = ("range_tone_rc_slow", "range_40k_tone_rc_slow")
+
+
 def plot_settling(spec, out, corners, delays):
     cases = {case[0]: case for case in settle.CASES}
     _, positive, negative = settle.OUTPUTS[-1]
-    files = [spec / "startup" / corner / file for corner in corners
-             for file in [cases[case][1] for _, case in settle.RELEASE_CASES]
-             + [file for _, record, reference, _, _ in settle.RANGE_CASES for file in (record, reference)]]
+    changes = [case for case in settle.RANGE_CASES if case[0] in PLOTTED_CHANGES]
+    files = [spec / "startup" / corner / cases[case][1] for corner in corners for _, case in settle.RELEASE_CASES]
+    files += [spec / "range" / corner / file for corner in corners
+              for _, record, reference, _, _ in changes for file in (record, reference)]
     require(*files)
     styles = _styles(corners)
 
@@ -336,11 +342,11 @@ def plot_settling(spec, out, corners, delays):
         panel.set_title(f"pd released, {RANGE_LABELS[name].removesuffix(' range')}", fontsize=8)
 
     # Each range change is timed by the count of the range it enters
-    for change, (_, file, reference_file, start, level) in zip(panels[2:], settle.RANGE_CASES):
+    for change, (_, file, reference_file, start, level) in zip(panels[2:], changes):
         name = RANGE_NAMES[level]
         for corner in corners:
-            time, columns = read_record(spec / "startup" / corner / file, "time", ("vout",))
-            reference_time, reference = read_record(spec / "startup" / corner / reference_file,
+            time, columns = read_record(spec / "range" / corner / file, "time", ("vout",))
+            reference_time, reference = read_record(spec / "range" / corner / reference_file,
                                                     "time", ("vout",))
             after, error = error_against_reference(time, columns["vout"], reference_time, reference["vout"],
                                                    start)

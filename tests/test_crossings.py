@@ -44,6 +44,21 @@ def test_rows_and_figures_are_collected(tmp_path):
     assert "TEMP" not in text
 
 
+def test_command_bench_figures_are_collected(tmp_path):
+    # A command bench prints its figures into command.log, with no run.log
+    top = tmp_path / "runs"
+    top.mkdir()
+    folder = top / "trim-slow_hot" / "spec" / "trim" / "slow_hot"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("trim_code = 5\nripple_db = 0.567\n")
+    (top / "trim-slow_hot.log").write_text("row trim_ripple, met on the schematic: 0.567 dB (at most 0.8) at slow_hot\n")
+    (top / "trim-slow_hot.status").write_text("0\n")
+    done, text = collect(top)
+    assert done.returncode == 0, done.stderr
+    assert "| trim_code | 5 |" in text
+    assert "| ripple_db | 0.567 |" in text
+
+
 def test_missed_row_is_recorded_and_fails(tmp_path):
     top = tmp_path / "runs"
     top.mkdir()

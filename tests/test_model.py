@@ -740,6 +740,65 @@ def test_release_report_picks_the_worse_range_either_way():
         assert report[f"settle_model_{slow}_us"] > report[f"settle_{slow}_us"]
 
 
+def ringing_release(tau, amplitude=0.471, frequency=10e3, final=0.5):
+    time = np.arange(0.0, 700e-6, 0.2e-6)
+    after = np.clip(time - model.RELEASE_AT, 0.0, None)
+    output = final - amplitude * np.exp(-after / tau) * np.cos(2 * math.pi * frequency * after)
+    return time, output
+
+
+def test_envelope_settling_known_answer():
+    # The peaks of exp(-t/tau) |cos wt| stand at cos(theta) of the envelope,
+    # with tan(theta) = 1/(w tau).
+    time, output = ringing_release(50e-6)
+    theta = math.atan(1.0 / (2 * math.pi * 10e3 * 50e-6))
+    expected = 50e-6 * math.log(0.471 * math.cos(theta) / model.SETTLE_TOLERANCE)
+    assert model.envelope_settling(time, output) == pytest.approx(expected, rel=0.002)
+    # A slower decay at half the frequency
+    time, output = ringing_release(65e-6, frequency=5e3)
+    theta = math.atan(1.0 / (2 * math.pi * 5e3 * 65e-6))
+    expected = 65e-6 * math.log(0.471 * math.cos(theta) / model.SETTLE_TOLERANCE)
+    assert model.envelope_settling(time, output) == pytest.approx(expected, rel=0.005)
+
+
+def test_envelope_settling_of_a_plain_decay_is_the_crossing():
+    time, output = exponential_release(50e-6)
+    assert model.envelope_settling(time, output) == pytest.approx(model.release_settling(time, output))
+
+
+def test_envelope_settling_holds_where_the_crossing_jumps():
+    # A 2% taller tail puts one more peak outside the band: the crossing
+    # moves by most of half a ringing period, the envelope by tau ln(1.02).
+    tau = 100e-6
+    band = model.SETTLE_TOLERANCE
+    amplitude = band * math.exp(300e-6 / tau) / 1.01
+    low = ringing_release(tau, amplitude)
+    high = ringing_release(tau, 1.02 * amplitude)
+    crossing = model.release_settling(*high) - model.release_settling(*low)
+    envelope = model.envelope_settling(*high) - model.envelope_settling(*low)
+    assert crossing > 25e-6
+    assert envelope == pytest.approx(tau * math.log(1.02), rel=0.05)
+
+
+def test_release_report_judges_the_envelope_either_way():
+    for slow, fast in (("10k", "40k"), ("40k", "10k")):
+        records, modelled = {}, {}
+        for name, ratio in ((slow, 1.06), (fast, 0.99)):
+            time, output = ringing_release(50e-6)
+            records[name] = (time, {"y3": output})
+            modelled[name] = ringing_release(50e-6 * ratio)
+        report = model.release_report(records, modelled)
+        assert report["release_error_pct"] == pytest.approx(6.0, abs=0.3)
+        assert report[f"envelope_model_{slow}_us"] > report[f"envelope_{slow}_us"]
+
+
+def test_envelope_settling_refuses_garbled_data():
+    time, output = ringing_release(50e-6)
+    output[100] = float("nan")
+    with pytest.raises(MeasureError):
+        model.envelope_settling(time, output)
+
+
 def test_release_report_refuses_a_record_that_never_moves():
     time, output = exponential_release(40e-6, final=0.029)
     records = {name: (time, {"y3": output}) for name in ("10k", "40k")}
