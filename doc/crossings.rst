@@ -124,9 +124,8 @@ common mode within 1.9 us in every seed, with 391 us, 110 us and 251 us of
 settling.
 
 The trim bench ran at the five crossings, two runs at a time, with the
-command that ``make crossings`` gives it, on the circuit of the commit that
-adds the trim DAC (INT1 extracted, the trimmed resistors and the rest
-schematic). Every trim row held at every crossing. The
+command that ``make crossings`` gives it, on the circuit of commit b7a03ef
+(INT1 extracted, the trimmed resistors and the rest schematic). Every trim row held at every crossing. The
 following table gives its main figures. The code 0 and 31 rows are judged
 at tt only, and their figures here are for information.
 

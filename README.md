@@ -102,9 +102,9 @@ The remaining crossings of these ranges are run outside CI by
 
 The following table gives the figures of the whole filter, keyed by row
 name, with trim at code 13 in every bench but the trim bench. They come
-from one run of `signoff run signoff/aaf.toml` on the tree of the commit
-that adds the trim DAC, before CI ran on it. It ended `SIGNOFF PASS` with
-every binding row met and all six planted faults caught. INT1 is its
+from the `signoff run signoff/aaf.toml` of CI on a clean clone of commit
+b7a03ef, which ended `SIGNOFF PASS` with every binding row met and all six
+planted faults caught. INT1 is its
 extracted layout in every bench, and INT2, INT3, the bias tree, the trimmed
 resistors and the trim driver are schematics with estimated wire loads. The model rows compare
 the model with those netlists, and the logic rows come from the RTL,
@@ -179,7 +179,7 @@ project's own.
 | trim_ratio_code31 | at least 3.92 and at most 4.08 | 4.014 | 4.014 | tt | met |
 
 INT1 alone is signed off by `signoff run signoff/aaf_int1.toml`, which
-ended `SIGNOFF PASS` on the same tree, with zero DRC errors, a matched LVS,
+ended `SIGNOFF PASS` in the same CI run, with zero DRC errors, a matched LVS,
 151,673 um2 and a worst differential loop margin of 75.3 deg
 (slow_cold_rc_fast, extracted). The planted faults each guard a part, and every one was
 caught: the start-up aid tied off in every op-amp, in the schematic and in
@@ -300,7 +300,7 @@ following table.
 | `make ctrl-reset`, `make ctrl-flow` | Run the reset test of aaf_ctrl under Icarus and its stock OpenROAD flow into `build/ctrl_flow` |
 | `make plots` | Draws the datasheet's plots into `doc/` from the sign-off run in `build/signoff/aaf` and the INT1 layout |
 | `make spectrum` | Samples the model at 200 kS/s with an in-band tone and an aliasing tone in each range, prints the levels and draws `doc/model_spectrum.png` |
-| `bash .ci/run` | What CI runs on a clean clone (17 minutes on 8 cores at commit 119461f) |
+| `bash .ci/run` | What CI runs on a clean clone (17 minutes on 8 cores at commit b7a03ef) |
 
 ## 8. Tools
 
