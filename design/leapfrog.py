@@ -75,17 +75,17 @@ GATE_GRID_UM = 0.01
 
 # Lag of each cell at code 13 against a plain chain of 41 units at 40 kHz,
 # from the trim bench's block run at tt with the gates of GATE_BUDGET and no
-# lead capacitor (lag_<cell>_code13_mrad). Most of it is the gates' own
+# advance capacitor (lag_<cell>_code13_mrad). Most of it is the gates' own
 # capacitance, and the bypassed segments and fixed wire loads add more on the
 # longer units. A cap_mim_m3_1 across the fixed part cancels it.
 TRIM_LAG_HZ = 40e3
 
-# Share of that lag that the lead cancels at code 13. The lead grows as
-# 41 / (28 + code) while the gates hardly lag at code 0, so full cancelling
-# left 16 to 18 mrad of lead there, which pulled the 40 kHz edge below the
+# Share of that lag that the capacitor's phase advance cancels at code 13.
+# The advance grows as 41 / (28 + code) while the gates hardly lag at code 0,
+# so full cancelling left 16 to 18 mrad of advance there, which pulled the 40 kHz edge below the
 # 10 kHz one (ratio 3.916 at code 0 at tt). Three quarters keeps the ripple
 # at code 13 well inside its row and the ratio at code 0 near 3.94.
-TRIM_LEAD_SHARE = 0.75
+TRIM_ADVANCE_SHARE = 0.75
 
 TRIM_LAG_MRAD = {
     "aaf_rin": 11.18,
@@ -604,23 +604,23 @@ def gate_width(target):
     return round(math.ceil(width / GATE_GRID_UM - 1e-9) * GATE_GRID_UM, 6)
 
 
-def lead_capacitance(target, lag_mrad, share=TRIM_LEAD_SHARE):
-    """Capacitance across the fixed units whose lead, about w Rf^2 C / R,
+def advance_capacitance(target, lag_mrad, share=TRIM_ADVANCE_SHARE):
+    """Capacitance across the fixed units whose phase advance, about w Rf^2 C / R,
     cancels share of lag_mrad at the nominal code."""
     if not (math.isfinite(lag_mrad) and lag_mrad > 0.0):
         raise ValueError(f"lag of {lag_mrad!r} mrad")
     if not 0.0 < share <= 1.0:
-        raise ValueError(f"lead share of {share!r}")
+        raise ValueError(f"advance share of {share!r}")
     lag_s = 1e-3 * share * lag_mrad / (2 * math.pi * TRIM_LAG_HZ)
     fixed = trim_scale(0) * target
     return lag_s * target / fixed ** 2
 
 
-def lead_side(capacitance):
-    """Side of the square lead capacitor, within the kit generator's sides."""
+def advance_side(capacitance):
+    """Side of the square advance capacitor, within the kit generator's sides."""
     side = mim_side(capacitance)
     if not MIM_SIDE_MIN_UM <= side <= MIM_SIDE_MAX_UM:
-        raise ValueError(f"a lead of {capacitance:g} F needs a side of {side:g} um")
+        raise ValueError(f"an advance capacitor of {capacitance:g} F needs a side of {side:g} um")
     return side
 
 
@@ -635,7 +635,7 @@ def resistor_values(coeff, unit_conductance):
         if unit > RES_UNIT_MAX_OHM:
             raise ValueError(f"{cell}: a unit of {unit:g} ohm is too long")
         width = gate_width(target)
-        lead = lead_side(lead_capacitance(target, TRIM_LAG_MRAD[cell]))
+        side = advance_side(advance_capacitance(target, TRIM_LAG_MRAD[cell]))
         resistors[cell] = {
             "coefficient": key,
             "target_ohm": target,
@@ -646,9 +646,9 @@ def resistor_values(coeff, unit_conductance):
             "gate_n_um": width,
             "gate_p_um": round(GATE_P_TO_N * width, 6),
             "lag_code13_mrad": TRIM_LAG_MRAD[cell],
-            "lead_f": mim_capacitance(lead, lead),
-            "lead_w_um": lead,
-            "lead_l_um": lead,
+            "advance_f": mim_capacitance(side, side),
+            "advance_w_um": side,
+            "advance_l_um": side,
         }
     return resistors
 
@@ -716,7 +716,7 @@ def trim_values(coeff, resistors):
         "gate_widths_um": {cell: {"n": item["gate_n_um"], "p": item["gate_p_um"]}
                            for cell, item in resistors.items()},
         "lag_hz": TRIM_LAG_HZ,
-        "lead_capacitors_f": {cell: item["lead_f"] for cell, item in resistors.items()},
+        "advance_capacitors_f": {cell: item["advance_f"] for cell, item in resistors.items()},
         "temperature_table": temperature_table(coeff, resistors),
     }
 
@@ -851,23 +851,23 @@ def render_spice(values):
         f"* bypassed while its bit is 0, so code {TRIM_NOMINAL_CODE} puts "
         f"{trim_units(TRIM_NOMINAL_CODE)} units in series.",
         "* A square cap_mim_m3_1 across the fixed units, bottom plate on a, cancels",
-        f"* the gates' lag at code {TRIM_NOMINAL_CODE}.",
+        f"* most of the gates' lag at code {TRIM_NOMINAL_CODE} by its phase advance.",
         "",
     ]
     summary = [["*", "cell", "target/kOhm", "units", "unit/kOhm", "l/um", "gate n/um", "gate p/um",
-                "lag/mrad", "lead/fF", "lead side/um"]]
+                "lag/mrad", "advance/fF", "side/um"]]
     for cell, item in values["resistors"].items():
         summary.append(["*", cell, _num(item["target_ohm"] / 1e3), str(item["units"]),
                         _num(item["unit_ohm"] / 1e3), _num(item["l_um"]),
                         _num(item["gate_n_um"]), _num(item["gate_p_um"]),
-                        _num(item["lag_code13_mrad"]), _num(item["lead_f"] * 1e15), _num(item["lead_w_um"])])
+                        _num(item["lag_code13_mrad"]), _num(item["advance_f"] * 1e15), _num(item["advance_w_um"])])
     lines += _columns(summary)
 
     for cell, item in values["resistors"].items():
         lines += ["", f".subckt {cell} {TRIM_PORTS}",
                   f"xtrim {TRIM_PORTS} {TRIM_LEAF} l={_num(item['l_um'])} "
                   f"wn={_num(item['gate_n_um'])} wp={_num(item['gate_p_um'])} "
-                  f"wc={_num(item['lead_w_um'])} lc={_num(item['lead_l_um'])}",
+                  f"wc={_num(item['advance_w_um'])} lc={_num(item['advance_l_um'])}",
                   f".ends {cell}"]
 
     lines += [

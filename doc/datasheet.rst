@@ -399,7 +399,7 @@ the aid the filter still comes back from that state, but only as INT1's
 Miller node bleeds through its nulling transistor: with the aid tied off
 as a planted fault the recovery took 1038.5 us at slow_cold and 74.4 us at
 tt in the 10 kHz range, against 2.09 us and 1.58 us with the aid (latch
-bench, INT1 extracted, on the trimmed filter before its lead capacitors).
+bench, INT1 extracted, on the trimmed filter before its advance capacitors).
 
 The response of both ranges at the five corners is shown below.
 

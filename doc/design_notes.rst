@@ -292,12 +292,12 @@ a scratch copy with every gate ten times narrower the model bench agreed
 within 1.1%.
 
 Halving the gate budget (1.14) doubled the lag to 11.0 to 12.2 mrad at
-code 13, and without a lead the trim_ripple row failed at tt with
-0.822 dB. A cap_mim_m3_1 across each resistor's 28 fixed units, bottom
-plate on the driven end, now gives a lead of about w Rf^2 C / R outside
-the op-amp loops. Cancelling the whole lag at code 13 left 16 to 18 mrad
-of lead at code 0, since the lead grows as 41 / (28 + code) while the
-gates hardly lag there, and it pulled the 40 kHz edge down four times as
+code 13, and without a phase advance the trim_ripple row failed at tt
+with 0.822 dB. A cap_mim_m3_1 across each resistor's 28 fixed units,
+bottom plate on the driven end, now gives a phase advance of about
+w Rf^2 C / R outside the op-amp loops. Cancelling the whole lag at code 13
+left 16 to 18 mrad of advance at code 0, since the advance grows as
+41 / (28 + code) while the gates hardly lag there, and it pulled the 40 kHz edge down four times as
 far as the 10 kHz edge: the ratio at code 0 fell to 3.916 against the
 3.92 limit (trim bench at tt). The capacitor now cancels three quarters
 of each cell's lag at code 13 (62 to 128 fF, squares of 5.4 to 7.8 um),
@@ -524,7 +524,7 @@ The derivation's phase (2.2) is not the slowest phase on the transistors.
 Direct runs of the 7847 Hz case at fast_hot_rc_slow at twelve edge phases
 settled in 481.7 us at the derivation's 52.9 deg and in 504.9 us at
 140 deg, and the 10750 Hz case at tt in 353.8 us against 369.6 us at
-150 deg (scratch decks of the startup bench before the trim's lead
+150 deg (scratch decks of the startup bench before the trim's advance
 capacitors of 1.13, INT1 extracted).
 
 For a linear filter the error after an edge at tone phase p is
@@ -534,7 +534,7 @@ phase, and its last exit from the band is the settling at the worst phase.
 The range bench now repeats each tone case with its edge moved a quarter
 period, and the post script prints the worst phase's settling, that phase,
 and both runs' own figures. Over the twelve direct runs the two-run figure
-agreed within 0.9 us, and after the lead capacitors a direct run at the
+agreed within 0.9 us, and after the advance capacitors a direct run at the
 envelope's worst phase (156.6 deg) settled in 498.5 us against 499.5 us
 from the envelope.
 
@@ -603,7 +603,7 @@ the run a quarter period away, and the worst phase.
 
 The 1 kHz cases read 318.2 us and 50.8 us at tt, and 433.6 us and 71.0 us
 at fast_hot_rc_slow. ready_delay_range is met at fast_hot_rc_slow by
-0.7 us (499.3 us against 500 us), and before the lead capacitors the same
+0.7 us (499.3 us against 500 us), and before the advance capacitors the same
 case read about 505 us. ready_delay_range_40k reads 127.5 us against
 133 us, and the release rows 487.8 us and 124.1 us.
 
@@ -636,6 +636,18 @@ minutes (``signoff run signoff/aaf.toml`` before the split). The range
 changes now form a bench of their own, range, which feeds the two
 ready_delay_range rows, and the startup bench keeps the ramps, the pd
 pulse and the releases.
+
+4.17 Resistor capacitance doubled outside signoff's settings
+-------------------------------------------------------------
+
+The kit's res_high_po places its capacitance to the body in two instances
+with m = 0.5 each. A scratch deck of the trimmed cells run without
+ngbehavior set to hsa, which signoff's runs set, read twice that
+capacitance and 11.56 mrad of lag for Rin at code 13, against the trim
+bench's 11.18 mrad. The derivation's ngspice test of the cells now sets
+ngbehavior to hsa, and it takes each cell's current at the virtual-ground
+end, since the current at the driven end carries the chain's own
+capacitance.
 
 5. Layout
 =========

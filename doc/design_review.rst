@@ -481,7 +481,7 @@ the drawn resistors, which are later work listed in ``signoff/pending``.
        lift the ripple at fast_hot from 0.62 dB to about 0.73 dB.
      - serious
      - Segments ordered largest next to the fixed chain, gates sized in
-       proportion to each resistor's conductance, phase lead where the
+       proportion to each resistor's conductance, phase advance where the
        ripple would exceed its row, and a ripple row at the searched code
        at every corner.
      - trim_ripple at every corner, trim_ripple_code0 and
@@ -549,9 +549,9 @@ the drawn resistors, which are later work listed in ``signoff/pending``.
      - A series resistor with an integrating group, aimed at the 0.5 dB
        stretch row, broke the 60 deg row.
      - serious
-     - The lead is a capacitor across each fixed chain, outside the
-       op-amp loops, sized for the ripple rows and the ratio at code 0,
-       not for the stretch row.
+     - The phase advance comes from a capacitor across each fixed
+       chain, outside the op-amp loops, sized for the ripple rows and the
+       ratio at code 0, not for the stretch row.
      - stability_dm, stability_cm, stability_gm and int1_pm_dm at every
        corner
      - yes

@@ -398,59 +398,59 @@ def test_gate_budget_by_hand(values):
 
 
 # ----------------------------------------------------------------------------
-# Lead capacitors
+# Advance capacitors
 # ----------------------------------------------------------------------------
 
 
-def test_lead_capacitance_by_hand():
+def test_advance_capacitance_by_hand():
     # R32: 11.01 mrad at 40 kHz is 43.81 ns. Across 28/41 of 550.594 kOhm,
     # 376.02 kOhm, it takes 43.81 ns * 550.594 kOhm / (376.02 kOhm)^2.
-    assert leapfrog.lead_capacitance(550594.0, 11.01, 1.0) == pytest.approx(170.6e-15, rel=1e-3)
-    assert leapfrog.lead_capacitance(550594.0, 11.01, 0.75) == pytest.approx(127.95e-15, rel=1e-3)
+    assert leapfrog.advance_capacitance(550594.0, 11.01, 1.0) == pytest.approx(170.6e-15, rel=1e-3)
+    assert leapfrog.advance_capacitance(550594.0, 11.01, 0.75) == pytest.approx(127.95e-15, rel=1e-3)
     # Twice the lag needs twice the capacitor, and twice the value half of it
-    assert leapfrog.lead_capacitance(550594.0, 22.02, 1.0) == pytest.approx(341.2e-15, rel=1e-3)
-    assert leapfrog.lead_capacitance(1101188.0, 11.01, 1.0) == pytest.approx(85.3e-15, rel=1e-3)
+    assert leapfrog.advance_capacitance(550594.0, 22.02, 1.0) == pytest.approx(341.2e-15, rel=1e-3)
+    assert leapfrog.advance_capacitance(1101188.0, 11.01, 1.0) == pytest.approx(85.3e-15, rel=1e-3)
 
 
-def test_lead_side_by_hand():
+def test_advance_side_by_hand():
     # 170.6 fF at 2 fF/um2 is 85.3 um2, a side of 9.236 um less 0.15 um
-    assert leapfrog.lead_side(170.6e-15) == pytest.approx(9.086, abs=1e-3)
+    assert leapfrog.advance_side(170.6e-15) == pytest.approx(9.086, abs=1e-3)
     assert leapfrog.mim_capacitance(9.086, 9.086) == pytest.approx(170.6e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("lag", [0.0, -11.0, float("nan")])
-def test_lead_needs_a_lag(lag):
+def test_advance_needs_a_lag(lag):
     with pytest.raises(ValueError):
-        leapfrog.lead_capacitance(550594.0, lag)
+        leapfrog.advance_capacitance(550594.0, lag)
 
 
 @pytest.mark.parametrize("share", [0.0, 1.5])
-def test_lead_share_outside_range(share):
+def test_advance_share_outside_range(share):
     with pytest.raises(ValueError):
-        leapfrog.lead_capacitance(550594.0, 11.01, share)
+        leapfrog.advance_capacitance(550594.0, 11.01, share)
 
 
 @pytest.mark.parametrize("capacitance", [8e-15, 2e-12])
-def test_lead_outside_the_generator(capacitance):
+def test_advance_outside_the_generator(capacitance):
     # 8 fF needs 1.85 um and 2 pF 31.5 um, outside 2 um to 30 um
     with pytest.raises(ValueError):
-        leapfrog.lead_side(capacitance)
+        leapfrog.advance_side(capacitance)
 
 
-def test_lead_capacitors_in_the_values(values):
-    leads = values["trim"]["lead_capacitors_f"]
-    assert set(leads) == {cell for cell, _ in leapfrog.CHAINS}
+def test_advance_capacitors_in_the_values(values):
+    capacitors = values["trim"]["advance_capacitors_f"]
+    assert set(capacitors) == {cell for cell, _ in leapfrog.CHAINS}
     assert values["trim"]["lag_hz"] == 40e3
     for cell, item in values["resistors"].items():
-        expected = leapfrog.lead_capacitance(item["target_ohm"], leapfrog.TRIM_LAG_MRAD[cell])
-        assert leads[cell] == pytest.approx(expected, rel=1e-9)
-        assert item["lead_w_um"] == item["lead_l_um"]
-        assert 2.0 <= item["lead_w_um"] <= 30.0
-        assert leapfrog.mim_capacitance(item["lead_w_um"], item["lead_l_um"]) == pytest.approx(
-            leads[cell], rel=1e-9)
+        expected = leapfrog.advance_capacitance(item["target_ohm"], leapfrog.TRIM_LAG_MRAD[cell])
+        assert capacitors[cell] == pytest.approx(expected, rel=1e-9)
+        assert item["advance_w_um"] == item["advance_l_um"]
+        assert 2.0 <= item["advance_w_um"] <= 30.0
+        assert leapfrog.mim_capacitance(item["advance_w_um"], item["advance_l_um"]) == pytest.approx(
+            capacitors[cell], rel=1e-9)
     # The lowest value takes the largest capacitor
-    assert max(leads, key=leads.get) == "aaf_r32"
-    assert min(leads, key=leads.get) == "aaf_r23"
+    assert max(capacitors, key=capacitors.get) == "aaf_r32"
+    assert min(capacitors, key=capacitors.get) == "aaf_r23"
 
 
 def _body_ratio(temp):
@@ -578,7 +578,7 @@ def test_resistor_cells_in_ngspice(values, tmp_path):
         assert simulated[0] / simulated[13] == pytest.approx(28 / 41, rel=0.003)
         assert simulated[31] / simulated[13] == pytest.approx(59 / 41, rel=0.003)
 
-        # The lead capacitor cancels three quarters of the gates' lag of
+        # The advance capacitor cancels three quarters of the gates' lag of
         # about 11 mrad
         found = re.search(rf"^{cell} ac (\S+) (\S+)$", run.stdout, re.MULTILINE)
         assert found, f"no 40 kHz current for {cell}\n{run.stdout}"

@@ -51,8 +51,8 @@ N 0 -230 0 -250 {lab=x4}
 C {devices/lab_pin.sym} 0 -250 1 0 {name=l69 sig_type=std_logic lab=x4}
 N 0 -170 0 -150 {lab=a}
 C {devices/lab_pin.sym} 0 -150 3 0 {name=l70 sig_type=std_logic lab=a}
-T {lead across the fixed part, bottom plate on a.
-Its lead cancels the gates' lag at code 13,
+T {phase advance across the fixed part, bottom plate on a.
+It cancels three quarters of the gates' lag at code 13,
 which would otherwise raise the filter's Q.} 30 -215 0 0 0.2 0.2 {}
 T {SEGMENT 4} 360 -560 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RS4[15:0]
@@ -377,7 +377,7 @@ N 0 130 0 110 {lab=a}
 C {devices/lab_pin.sym} 0 110 1 0 {name=l71 sig_type=std_logic lab=a}
 N 0 190 0 210 {lab=vss}
 C {devices/lab_pin.sym} 0 210 3 0 {name=l72 sig_type=std_logic lab=vss}
-T {lead bottom plate to substrate, 25 aF/um2} 20 150 0 0 0.2 0.2 {}
+T {CL bottom plate to substrate, 25 aF/um2} 20 150 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 160 0 0 {name=CW3
 lvs_ignore=open
 m=1
